@@ -1,0 +1,37 @@
+mirror: current-ratio error of the ratioed mirrors at equal drain voltages
+
+.param vdd=0.9 vddh=1.65
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+
+* core mirror, 1:2
+vpos pos 0 {vdd}
+vneg neg 0 {-vdd}
+vin1 in1 sink1 0
+iin1 sink1 neg 15u
+x1 in1 out1 pos pos mirror_pfet
+vout1 out1 hold1 0
+ehold1 hold1 0 in1 0 1
+
+* 5 V mirror, 1:4
+vposh posh 0 {vddh}
+vnegh negh 0 {-vddh}
+vin2 in2 sink2 0
+iin2 sink2 negh 8u
+x2 in2 out2 posh posh mirror_pfet5
+vout2 out2 hold2 0
+ehold2 hold2 0 in2 0 1
+
+.control
+set num_threads=1
+op
+let ratio1 = i(vout1) / i(vin1)
+let ratio2 = i(vout2) / i(vin2)
+let error1 = abs(ratio1 / 2 - 1) * 100
+let error2 = abs(ratio2 / 4 - 1) * 100
+echo "ratio = $&ratio1 mirror_pfet"
+echo "ratio_error_pct = $&error1 mirror_pfet"
+echo "ratio = $&ratio2 mirror_pfet5"
+echo "ratio_error_pct = $&error2 mirror_pfet5"
+.endc
+
+.end

@@ -1,0 +1,85 @@
+namespace eval goad::draw {
+    namespace export rect label
+    variable folder build/mag
+
+    # every coordinate here is in Magic's internal units (5 nm)
+    proc rect {layer x0 y0 x1 y1} {
+        if {$x1 <= $x0 || $y1 <= $y0} {
+            error "goad: empty $layer rectangle $x0 $y0 $x1 $y1"
+        }
+        box values $x0 $y0 $x1 $y1
+        paint $layer
+    }
+
+    proc label {text layer x0 y0 x1 y1 {port 0}} {
+        box values $x0 $y0 $x1 $y1
+        magic::label $text c $layer
+        if {$port} {
+            port make $port
+        }
+    }
+
+    proc folder {{path ""}} {
+        variable folder
+        if {$path ne ""} {
+            set folder $path
+        }
+        return $folder
+    }
+
+    # a new empty cell in memory; an older one of the same name is dropped first
+    proc start {cell} {
+        if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+            cellname delete $cell
+        }
+        load $cell -silent
+        select top cell
+        snap internal
+        box values 0 0 0 0
+        return $cell
+    }
+
+    proc fixed_box {x0 y0 x1 y1} {
+        property FIXED_BBOX "$x0 $y0 $x1 $y1"
+    }
+
+    proc box_of {cell} {
+        variable folder
+        return [goad::check::abutment [goad::check::read_mag [file join $folder $cell.mag]]]
+    }
+
+    # instance placed with its own origin at (x, y), turned by orientation
+    proc place {cell x y {orientation 0}} {
+        box values $x $y $x $y
+        if {$orientation eq "0"} {
+            set name [getcell $cell child 0 0 parent $x $y]
+        } else {
+            set name [getcell $cell $orientation child 0 0 parent $x $y]
+        }
+        if {$name eq ""} {
+            error "goad: Magic placed no instance of $cell"
+        }
+        return $name
+    }
+
+    proc save_cell {cell} {
+        variable folder
+        file mkdir $folder
+        addpath $folder
+        load $cell -silent
+        save [file join $folder $cell]
+        return [file join $folder $cell.mag]
+    }
+
+    # drop a cell that failed half-way, so nothing of it is written
+    proc discard {cell} {
+        if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+            catch {load [lindex [cellname list allcells] 0] -silent}
+            catch {cellname delete $cell}
+        }
+    }
+
+    proc name_number {value} {
+        return [string map {. p - m} [format %g $value]]
+    }
+}

@@ -1,0 +1,9 @@
+namespace eval goad {
+    variable here [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules kit pattern draw check leaf tile ring} {
+    source [file join $goad::here $part.tcl]
+}
+
+package provide goad 0.1

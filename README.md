@@ -1,0 +1,65 @@
+# GOAD
+
+GOAD is a Tcl library for Magic 8.3 that tiles hand-drawn leaf cells into common-centroid pairs, ratioed mirrors and guard rings on SKY130. A three-stage class-AB headphone driver for 16 ohm loads (hpdrv) will later be built from it.
+
+## Tools
+
+The project needs the following on the machine:
+
+- Magic 8.3, with the sky130A PDK under `$PDK_ROOT`
+- ngspice
+- netgen
+- tclsh with tcllib
+- the sign-off command `signoff`, which is installed on the machine and is not part of this repository
+
+A sign-off run is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+## Getting started
+
+On a fresh machine, run these two commands from the top of the repository:
+
+```
+make
+make test
+```
+
+`make` builds every leaf cell, primitive layout and netlist into `build/`. `make test` runs the unit tests, then `signoff run` on `signoff/prims.toml` and `signoff/hpdrv.toml`, and finally prints `signoff/pending`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| lib/goad | the layout library, a Tcl package |
+| cells | SPICE schematics of the driver and its sub-blocks |
+| cells/prims | hand-written netlists of the primitives that are signed off alone |
+| benches | ngspice testbenches and their post-processing |
+| signoff | sign-off configurations, copies of the locked limits, and the pending list |
+| sizing | sizing procedures and the pole fit |
+| layout | the driver layout script |
+| views | symbol, LEF and Verilog-A model of the driver |
+| doc | datasheet, design review table and library manual |
+| tests | tcltest suites |
+| tests/cases | test inputs written for this project |
+| tests/fixtures | test files taken from elsewhere |
+| tests/faults | patches planted by the faults check of signoff |
+
+## Pending list
+
+`signoff/pending` holds a row for every figure, part and fault of the specification that is not yet met or not yet built. No release is cut while it holds a row.
+
+## Library
+
+The library is loaded into Magic with the sky130A technology. Start Magic from the top of the repository:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+Then load the package at the Magic prompt:
+
+```
+lappend auto_path lib
+package require goad
+```
+
+Every leaf cell has a fixed abutment box and labelled terminals on metal1 (D, G, S, and B where the body is separate). A hand-drawn leaf that keeps the same contract can be tiled like the leaves that the library draws. The tilers and their patterns are described in the library manual.
