@@ -1,9 +1,9 @@
 mirror: current-ratio error of the ratioed mirrors at equal drain voltages
 
 .param vdd=0.9 vddh=1.65
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+.options reltol=1e-6
 
-* core mirror, 1:2
+* core mirror, 1:2 from 15 uA
 vpos pos 0 {vdd}
 vneg neg 0 {-vdd}
 vin1 in1 sink1 0
@@ -12,7 +12,7 @@ x1 in1 out1 pos pos mirror_pfet
 vout1 out1 hold1 0
 ehold1 hold1 0 in1 0 1
 
-* 5 V mirror, 1:4
+* 5 V mirror, 1:4 from 8 uA
 vposh posh 0 {vddh}
 vnegh negh 0 {-vddh}
 vin2 in2 sink2 0

@@ -39,7 +39,7 @@ First review
      - High
      - The level shifter feeds the NMOS-gate node, and M1 is sized for +0.5 V of gate voltage at ss_hot after wiring drops (at least 550 um, 700 um drawn). The PMOS gate is pulled towards VSSH through the floating NMOS and keeps nearly its full drive.
      - thd_1v6 at ss_hot on the schematic and on the extracted netlist, and the loop bench printing the peak sink current at ss_hot.
-     - Open, because the THD and loop benches are not built. Pending rows hpdrv:spec:thd_1v6 and goad:bench:thd.
+     - Open, because the THD and loop benches are not built. Pending rows hpdrv:spec:thd_1v6, goad:bench:thd and goad:bench:loop.
    * - DR-5
      - The plan allowed 1.6 mV at 1 sigma against a limit of 5 mV on 3 sigma of 30 samples. The standard deviation of 30 samples scatters by about 13 %, so a design at 1.6 mV fails the row with a probability near 0.35 for a given seed set. In addition, a degeneration resistor of one 0.69 um res_xhigh_po unit (4.64 % um body mismatch) adds about 4.3 mV at the input by itself.
      - High
@@ -85,4 +85,4 @@ The second review found one case, in which the loop bench passes a driver that o
      - High
      - Every phase-margin run is followed by a short transient after a small kick, on the same netlist with the same load and choke. The bench reports a phase margin of 0 degrees unless the ringing decays.
      - The kick transient of the loop bench, for every item of the phase-margin rows.
-     - Open, because the loop bench is not built. The kick run is part of the loop bench description, and pending row goad:loop_kick stands for the case.
+     - Open, because the loop bench is not built. The kick run is written into the pending row of the loop bench (goad:bench:loop), and pending row goad:loop_kick stands for the case.

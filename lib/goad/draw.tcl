@@ -27,8 +27,12 @@ namespace eval goad::draw {
         return $folder
     }
 
-    # a new empty cell in memory; an older one of the same name is dropped first
+    # a new empty cell; an older file or cell of the same name is dropped first
     proc start {cell} {
+        variable folder
+        file mkdir $folder
+        addpath $folder
+        file delete [file join $folder $cell.mag]
         if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
             cellname delete $cell
         }

@@ -28,12 +28,46 @@ namespace eval goad::tile {
     }
 
     # rows of letters; devices maps a letter to {D net G net S net}; first row on top
-    proc rows {cell flavour w l rows devices ports {tie B}} {
+    # a hand-drawn leaf is checked, then copied beside the generated ones
+    proc take_leaf {path kind} {
+        goad::check::leaf $path $kind
+        set folder [goad::draw::folder]
+        file mkdir $folder
+        set target [file join $folder [file tail $path]]
+        if {[file normalize $path] ne [file normalize $target]} {
+            file copy -force $path $target
+        }
+        return [file rootname [file tail $path]]
+    }
+
+    proc leaves {flavour w l options} {
+        foreach {key value} $options {
+            if {$key ni {-leaf -dummy}} {
+                error "goad: unknown option $key (known: -leaf, -dummy)"
+            }
+        }
+        if {[dict exists $options -leaf]} {
+            goad::kit::check_size $flavour $w $l
+            set leafcell [take_leaf [dict get $options -leaf] mos]
+        } else {
+            set leafcell [goad::leaf::mos $flavour $w $l]
+        }
+        if {[dict exists $options -dummy]} {
+            set dummycell [take_leaf [dict get $options -dummy] dummy]
+        } else {
+            set dummycell [goad::leaf::dummy $flavour $w $l]
+        }
+        return [list $leafcell $dummycell]
+    }
+
+    proc rows {cell flavour w l rows devices ports options {tie B}} {
         variable track
         variable pitch
         variable via
-        set leafcell [goad::leaf::mos $flavour $w $l]
-        set dummycell [goad::leaf::dummy $flavour $w $l]
+        if {[llength $options] % 2} {
+            error "goad: options must come in pairs: $options"
+        }
+        lassign [leaves $flavour $w $l $options] leafcell dummycell
         set folder [goad::draw::folder]
         set finger [goad::check::leaf [file join $folder $leafcell.mag] mos]
         set spare [goad::check::leaf [file join $folder $dummycell.mag] dummy]
@@ -173,16 +207,16 @@ namespace eval goad::tile {
     }
 
     # common-centroid pair: A and B share the source S, body on the tie net
-    proc pair {cell flavour w l pattern} {
+    proc pair {cell flavour w l pattern args} {
         set rows [goad::pattern::check $pattern pair]
         set devices [dict create A {D DA G GA S S} B {D DB G GB S S}]
-        return [rows $cell $flavour $w $l $rows $devices {DA DB GA GB S B}]
+        return [rows $cell $flavour $w $l $rows $devices {DA DB GA GB S B} $args]
     }
 
     # ratioed mirror: A is the diode (drain IN), B the output (drain OUT)
-    proc mirror {cell flavour w l pattern} {
+    proc mirror {cell flavour w l pattern args} {
         set rows [goad::pattern::check $pattern mirror]
         set devices [dict create A {D IN G IN S S} B {D OUT G IN S S}]
-        return [rows $cell $flavour $w $l $rows $devices {IN OUT S B}]
+        return [rows $cell $flavour $w $l $rows $devices {IN OUT S B} $args]
     }
 }
