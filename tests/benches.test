@@ -79,10 +79,10 @@ proc finger_ratio {netlist cell} {
     return [expr {double([dict get $count B]) / [dict get $count A]}]
 }
 
-# square law at tt, 27 C, I_D = k'/2 (W/L) Vov^2 with L = 1 um. k' is the slope of sqrt(I_D)
-# against V_GS in the kit's tt models across 100 mV around the bias (V_BS = 0):
-#   nfet_01v8       16/1 at V_GS 0.75 to 0.85 V, V_DS 0.7 V: 62.2 to 149.5 uA, k' = 235 uA/V2
-#   nfet_g5v0d10v5  20/1 at V_GS 1.0 to 1.1 V, V_DS 1.0 V:   54.7 to 113.8 uA, k' = 107 uA/V2
+# square law at tt, 27 C: I_D = k'/2 (W/L) Vov^2 with L = 1 um, and k' = 2 (d sqrt(I_D) / d V_GS)^2 / (W/L)
+# from the kit's tt models over 100 mV around the bias, with V_BS = 0:
+#   nfet_01v8       16/1, V_DS 0.7 V, V_GS 0.75 to 0.85 V: 62.2 to 149.5 uA, k' = 235 uA/V2
+#   nfet_g5v0d10v5  20/1, V_DS 1.0 V, V_GS 1.0 to 1.1 V:   54.7 to 113.8 uA, k' = 107 uA/V2
 # At balance both sides carry half the tail current from one source node, so
 #   V(GB) - V(GA) = Vov_B - Vov_A = +/- Vov_narrow * (1 - sqrt(W_narrow / W_wide)),
 # positive when A is the wider side.
