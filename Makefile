@@ -1,9 +1,9 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY = $(wildcard lib/goad/*.tcl)
 
-.PHONY: all layouts test unit signoff pending clean
+.PHONY: all layouts netlists test unit signoff pending clean
 
-all: layouts
+all: layouts netlists
 
 layouts: build/mag/.prims
 
@@ -13,6 +13,10 @@ build/mag/.prims: layout/prims.tcl $(LIBRARY)
 	GOAD_SCRIPT=layout/prims.tcl $(MAGIC) layout/build.tcl < /dev/null > build/prims.log 2>&1 || { tail -20 build/prims.log; exit 1; }
 	grep -q '^goad: built' build/prims.log || { tail -20 build/prims.log; exit 1; }
 	touch $@
+
+# extracted netlists of the primitives, matched against cells/prims by signoff
+netlists: layouts
+	signoff extract signoff/prims.toml --to build/extracted
 
 # every step runs and the pending list is printed even when an earlier step fails
 test: layouts

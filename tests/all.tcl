@@ -47,7 +47,7 @@ foreach file [lsort [glob -nocomplain -directory $here *.test *.mtest]] {
             lappend broken "$name: $test failed (see $log)"
         }
     }
-    if {$fail != [llength [regexp -all -inline {==== \S+ FAILED} $output]] / 2} {
+    if {$fail != [regexp -all {==== \S+ FAILED} $output]} {
         lappend broken "$name: tcltest counted $fail failures but named another number"
     }
 }

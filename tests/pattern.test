@@ -6,8 +6,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require goad
 
-# Finger centres sit at column + 0.5 and row + 0.5, so the centroids quoted in the
-# descriptions below are worked out by hand in finger and row pitches.
+# centroids in the descriptions are worked out by hand in finger and row pitches,
+# with finger centres at column + 0.5 and row + 0.5
 
 # parse
 test pattern-1.1 {two rows} -body {

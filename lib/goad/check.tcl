@@ -53,7 +53,7 @@ namespace eval goad::check {
                     if {$head eq "rlabel"} {
                         set ok [regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (.+)$} $line -> layer x0 y0 x1 y1 text]
                     } else {
-                        set ok [regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) (?:-?\d+ ){6}(.+)$} $line -> layer x0 y0 x1 y1 text]
+                        set ok [regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ \S+ \d+ -?\d+ -?\d+ -?\d+ (.+)$} $line -> layer x0 y0 x1 y1 text]
                     }
                     if {$ok} {
                         dict lappend result labels [list $text $layer $x0 $y0 $x1 $y1 0]

@@ -27,15 +27,36 @@ namespace eval goad::draw {
         return $folder
     }
 
-    # a new empty cell; an older file or cell of the same name is dropped first
+    proc in_memory {cell} {
+        return [expr {[lsearch -exact [cellname list allcells] $cell] >= 0}]
+    }
+
+    # drops the file and the cell, so no older view of a failed build is left
+    proc forget {cell} {
+        variable folder
+        file delete [file join $folder $cell.mag]
+        if {[in_memory $cell]} {
+            catch {cellname delete $cell}
+            if {[in_memory $cell]} {
+                error "goad: cell $cell is placed in another cell of this session and cannot be drawn again"
+            }
+        }
+    }
+
+    # a leaf drawn earlier in this session; its name holds every parameter, so it is saved again here
+    proc reuse {cell} {
+        if {![in_memory $cell]} {
+            return 0
+        }
+        save_cell $cell
+        return 1
+    }
+
     proc start {cell} {
         variable folder
         file mkdir $folder
         addpath $folder
-        file delete [file join $folder $cell.mag]
-        if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-            cellname delete $cell
-        }
+        forget $cell
         load $cell -silent
         select top cell
         snap internal
@@ -66,18 +87,25 @@ namespace eval goad::draw {
         return $name
     }
 
+    # saving under a path would rename the cell, so its file path is set instead
     proc save_cell {cell} {
         variable folder
         file mkdir $folder
         addpath $folder
+        cellname filepath $cell $folder
         load $cell -silent
-        save [file join $folder $cell]
+        save
+        if {![file exists [file join $folder $cell.mag]]} {
+            error "goad: Magic did not write [file join $folder $cell.mag]"
+        }
         return [file join $folder $cell.mag]
     }
 
     # drop a cell that failed half-way, so nothing of it is written
     proc discard {cell} {
-        if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        variable folder
+        file delete [file join $folder $cell.mag]
+        if {[in_memory $cell]} {
             catch {load [lindex [cellname list allcells] 0] -silent}
             catch {cellname delete $cell}
         }

@@ -55,8 +55,9 @@ namespace eval goad::kit {
         if {![file readable $models]} {
             error "goad: kit '$kit' has no model file $models"
         }
+        set found [read_bins $models]
         array unset bins
-        read_bins $models
+        array set bins $found
         set name $kit
         return $kit
     }
@@ -71,8 +72,8 @@ namespace eval goad::kit {
 
     # bins as {lmin lmax wmin wmax} in um, one list for each model family
     proc read_bins {path} {
-        variable bins
         variable flavours
+        array set bins {}
         set wanted {}
         dict for {flavour facts} $flavours {
             lappend wanted [dict get $facts model]
@@ -109,6 +110,7 @@ namespace eval goad::kit {
                 error "goad: no model bins for $model in $path"
             }
         }
+        return [array get bins]
     }
 
     proc flavour {flavour} {
@@ -124,7 +126,9 @@ namespace eval goad::kit {
     proc check_size {flavour w l} {
         variable bins
         set facts [flavour $flavour]
-        if {![string is double -strict $w] || ![string is double -strict $l]} {
+        # no leading zero, which Tcl would read as octal
+        set decimal {^-?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[1-9][0-9]*)?$}
+        if {![regexp $decimal $w] || ![regexp $decimal $l]} {
             error "goad: W and L of $flavour must be numbers, not '$w' and '$l'"
         }
         goad::rules::units $w

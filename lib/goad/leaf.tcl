@@ -55,6 +55,9 @@ namespace eval goad::leaf {
     proc mos {flavour w l {dummy 0}} {
         goad::kit::check_size $flavour $w $l
         set cell [mos_name $flavour $w $l $dummy]
+        if {[goad::draw::reuse $cell]} {
+            return $cell
+        }
         set g [mos_geometry $flavour $w $l]
         dict with g {}
         set diffusion [dict get $facts diffusion]
@@ -144,6 +147,9 @@ namespace eval goad::leaf {
             error "goad: tap segment of $length um is shorter than one contact and its ends"
         }
         set cell goad_${kind}_segment_[goad::draw::name_number $length]
+        if {[goad::draw::reuse $cell]} {
+            return $cell
+        }
         goad::draw::start $cell
         if {[catch {
             if {[dict get $facts well] ne ""} {
@@ -174,6 +180,9 @@ namespace eval goad::leaf {
         lassign [tap_strip] y0 y1
         set size [tap_box]
         set cell goad_${kind}_corner
+        if {[goad::draw::reuse $cell]} {
+            return $cell
+        }
         goad::draw::start $cell
         if {[catch {
             if {[dict get $facts well] ne ""} {

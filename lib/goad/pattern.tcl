@@ -12,7 +12,9 @@ namespace eval goad::pattern {
                 if {$word eq ""} {
                     continue
                 }
-                if {[regexp {^([A-Z]+)x([0-9]+)$} $word -> letters count]} {
+                if {[regexp {^([A-Z]+)x([0-9]+)$} $word -> letters digits]} {
+                    # decimal, so a leading zero does not read as octal
+                    scan $digits %d count
                     if {$count < 1} {
                         error "goad: pattern '$text' repeats '$letters' zero times"
                     }

@@ -27,6 +27,7 @@ namespace eval goad::ring {
 
     # closes a tap ring around inner; the inner label tie (on a bus line at the right) joins the ring
     proc wrap {cell inner kind {tie B}} {
+        goad::draw::forget $cell
         goad::leaf::tap_facts $kind
         set folder [goad::draw::folder]
         set mag [goad::check::read_mag [file join $folder $inner.mag]]

@@ -208,6 +208,7 @@ namespace eval goad::tile {
 
     # common-centroid pair: A and B share the source S, body on the tie net
     proc pair {cell flavour w l pattern args} {
+        goad::draw::forget $cell
         set rows [goad::pattern::check $pattern pair]
         set devices [dict create A {D DA G GA S S} B {D DB G GB S S}]
         return [rows $cell $flavour $w $l $rows $devices {DA DB GA GB S B} $args]
@@ -215,6 +216,7 @@ namespace eval goad::tile {
 
     # ratioed mirror: A is the diode (drain IN), B the output (drain OUT)
     proc mirror {cell flavour w l pattern args} {
+        goad::draw::forget $cell
         set rows [goad::pattern::check $pattern mirror]
         set devices [dict create A {D IN G IN S S} B {D OUT G IN S S}]
         return [rows $cell $flavour $w $l $rows $devices {IN OUT S B} $args]
