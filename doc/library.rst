@@ -55,12 +55,12 @@ A leaf is any .mag file that keeps this contract, so a hand-drawn leaf can take 
 * the S and D metal1 reach the bottom edge of the box and G reaches the top edge, each at least 0.26 um wide under its label;
 * geometry that stays clean when the box abuts a copy of itself on either side.
 
-``goad::check::leaf PATH ?KIND?`` reads a .mag file as text and fails, naming the cell, when the box or a terminal label is missing, when a label lies outside the box, or when a line cannot be read. The kind defaults to the ``GOAD_KIND`` property that generated leaves carry. The check does not judge the geometry itself, which DRC and LVS of the tiled cell cover.
+``goad::check::leaf PATH ?KIND?`` reads a .mag file as text and fails, naming the cell, when the box or a terminal label is missing, when a label lies outside the box, when an S or D label does not start at the bottom edge or a G label does not end at the top edge, or when a line cannot be read. The kind defaults to the ``GOAD_KIND`` property that generated leaves carry. The check does not judge the rest of the geometry, nor the width of a strap, which the tilers refuse when a via1 cannot land on it. DRC and LVS of the tiled cell judge the drawing.
 
 Tilers
 ------
 
-Patterns name the devices with letters, one string for each row, rows separated by ``/``. A word followed by ``xN`` is repeated N times, so ``Bx2 A Bx2`` is the same as ``BBABB``. The first row is drawn on top.
+Patterns name the devices with letters, one string for each row, rows separated by ``/``. A word followed by ``xN``, joined to it or as a word of its own, stands for N copies of it, so ``Bx2 A Bx2`` and ``BBABB`` are the same pattern, and ``A B x4`` is ``ABBBB``. The first row is drawn on top.
 
 .. list-table::
    :header-rows: 1

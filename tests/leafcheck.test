@@ -110,6 +110,18 @@ test leafcheck-4.5 {a label one unit past the top edge} -body {
     goad::check::leaf [case leaf_edge_out]
 } -returnCodes error -result {goad: leaf leaf_edge_out: terminal G lies outside the abutment box}
 
+test leafcheck-4.6 {an S label one unit above the bottom edge} -body {
+    goad::check::leaf [case leaf_s_off_edge]
+} -returnCodes error -result {goad: leaf leaf_s_off_edge: terminal S does not reach the bottom edge of the box}
+
+test leafcheck-4.7 {a G label one unit below the top edge} -body {
+    goad::check::leaf [case leaf_g_off_edge]
+} -returnCodes error -result {goad: leaf leaf_g_off_edge: terminal G does not reach the top edge of the box}
+
+test leafcheck-4.8 {a tap leaf is not held to the finger edges} -body {
+    dict get [goad::check::leaf [case leaf_tap]] kind
+} -result tap
+
 # garbled and missing files
 test leafcheck-5.1 {a rect line with three numbers} -body {
     goad::check::leaf [case leaf_garbled_line]

@@ -34,6 +34,22 @@ test pattern-1.6 {a two-digit repeat} -body {
     llength [lindex [goad::pattern::parse Ax10] 0]
 } -result 10
 
+test pattern-1.8 {a lone xN word repeats the word before it} -body {
+    goad::pattern::parse "A B x4"
+} -result {{A B B B B}}
+
+test pattern-1.9 {a lone xN word repeats a whole word} -body {
+    goad::pattern::parse "AB x2"
+} -result {{A B A B}}
+
+test pattern-1.10 {a lone xN word with nothing before it} -body {
+    goad::pattern::parse "x4 A"
+} -returnCodes error -result {goad: pattern 'x4 A' repeats nothing with 'x4'}
+
+test pattern-1.11 {a lone xN word after a repeated word} -body {
+    goad::pattern::parse "Ax2 x2"
+} -returnCodes error -result {goad: pattern 'Ax2 x2' repeats nothing with 'x2'}
+
 test pattern-1.7 {a repeat with a leading zero is ten or refused, never eight} -body {
     if {[catch {goad::pattern::parse Ax010} result]} {
         string match "goad: *" $result

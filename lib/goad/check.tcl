@@ -180,6 +180,18 @@ namespace eval goad::check {
         if {[llength $missing]} {
             error "goad: leaf $cell: no metal1 label for terminal [join $missing {, }]"
         }
+
+        # the tilers run S and D down from the bottom edge and G up from the top edge
+        if {$kind in {mos dummy}} {
+            foreach name {S D} {
+                if {[lindex [dict get $terminals $name] 1] != $by0} {
+                    error "goad: leaf $cell: terminal $name does not reach the bottom edge of the box"
+                }
+            }
+            if {[lindex [dict get $terminals G] 3] != $by1} {
+                error "goad: leaf $cell: terminal G does not reach the top edge of the box"
+            }
+        }
         return [dict create cell $cell kind $kind box [list $bx0 $by0 $bx1 $by1] terminals $terminals]
     }
 }

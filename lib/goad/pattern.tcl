@@ -1,6 +1,7 @@
 namespace eval goad::pattern {
 
-    # "ABBA/BAAB" or "Bx2 A Bx2": rows split on '/', a word followed by xN repeats N times
+    # "ABBA/BAAB", "Bx2 A Bx2" or "A B x4": rows split on '/'; WORDxN, or WORD followed by
+    # the word xN, stands for N copies of WORD
     proc parse {text} {
         if {[string trim $text] eq ""} {
             error "goad: empty pattern"
@@ -8,8 +9,24 @@ namespace eval goad::pattern {
         set rows {}
         foreach part [split $text /] {
             set row {}
+            set last ""
             foreach word [split [string trim $part]] {
                 if {$word eq ""} {
+                    continue
+                }
+                if {[regexp {^x([0-9]+)$} $word -> digits]} {
+                    if {$last eq ""} {
+                        error "goad: pattern '$text' repeats nothing with '$word'"
+                    }
+                    scan $digits %d count
+                    if {$count < 1} {
+                        error "goad: pattern '$text' repeats '$last' zero times"
+                    }
+                    set row [lrange $row 0 end-[string length $last]]
+                    for {set i 0} {$i < $count} {incr i} {
+                        lappend row {*}[split $last ""]
+                    }
+                    set last ""
                     continue
                 }
                 if {[regexp {^([A-Z]+)x([0-9]+)$} $word -> letters digits]} {
@@ -27,6 +44,7 @@ namespace eval goad::pattern {
                 for {set i 0} {$i < $count} {incr i} {
                     lappend row {*}[split $letters ""]
                 }
+                set last [expr {$count == 1 ? $letters : ""}]
             }
             if {![llength $row]} {
                 error "goad: pattern '$text' has an empty row"
