@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan of the library and the driver was reviewed twice before design work began. Every finding is a concrete case that fails, and it is recorded here with its severity, the change made to the plan or to the locked specification, and the test or run that covers it. No driver bench has run yet, so a finding whose test is not built is listed as open, with the row of the pending list (signoff/pending) that stands for it until the test runs.
+The architecture plan of the library and the driver went through two design reviews before design work began. Every finding is a concrete case that fails, and it is recorded here with its severity, the change made to the plan or to the locked specification, and the test or run that covers it. No driver bench has run yet, so a finding whose test is not built is listed as open, with the row of the pending list (signoff/pending) that stands for it until the test runs.
 
 First review
 ------------

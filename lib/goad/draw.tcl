@@ -64,6 +64,18 @@ namespace eval goad::draw {
         return $cell
     }
 
+    # runs body in the caller to draw a new cell, then saves it, or drops it on an error
+    proc build {cell body} {
+        start $cell
+        if {[catch {uplevel 1 $body} message options]} {
+            discard $cell
+            dict incr options -level
+            return -options $options $message
+        }
+        save_cell $cell
+        return $cell
+    }
+
     proc fixed_box {x0 y0 x1 y1} {
         property FIXED_BBOX "$x0 $y0 $x1 $y1"
     }

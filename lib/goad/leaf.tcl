@@ -65,8 +65,7 @@ namespace eval goad::leaf {
         set half_strap [expr {$strap / 2}]
         set half_cut [expr {$cut / 2}]
 
-        goad::draw::start $cell
-        if {[catch {
+        goad::draw::build $cell {
             if {[dict get $facts well] ne ""} {
                 rect [dict get $facts well] 0 0 $cell_w $cell_h
             }
@@ -110,11 +109,7 @@ namespace eval goad::leaf {
             goad::draw::fixed_box 0 0 $cell_w $cell_h
             property GOAD_KIND [expr {$dummy ? "dummy" : "mos"}]
             property GOAD_DEVICE "$flavour $w $l"
-        } message options]} {
-            goad::draw::discard $cell
-            return -options $options $message
         }
-        goad::draw::save_cell $cell
         return $cell
     }
 
@@ -150,8 +145,7 @@ namespace eval goad::leaf {
         if {[goad::draw::reuse $cell]} {
             return $cell
         }
-        goad::draw::start $cell
-        if {[catch {
+        goad::draw::build $cell {
             if {[dict get $facts well] ne ""} {
                 rect [dict get $facts well] 0 0 $size $height
             }
@@ -166,11 +160,7 @@ namespace eval goad::leaf {
             label B metal1 0 $y0 $size $y1 1
             goad::draw::fixed_box 0 0 $size $height
             property GOAD_KIND tap
-        } message options]} {
-            goad::draw::discard $cell
-            return -options $options $message
         }
-        goad::draw::save_cell $cell
         return $cell
     }
 
@@ -183,8 +173,7 @@ namespace eval goad::leaf {
         if {[goad::draw::reuse $cell]} {
             return $cell
         }
-        goad::draw::start $cell
-        if {[catch {
+        goad::draw::build $cell {
             if {[dict get $facts well] ne ""} {
                 rect [dict get $facts well] 0 0 $size $size
             }
@@ -201,11 +190,7 @@ namespace eval goad::leaf {
             label B metal1 $y0 $y0 $y1 $y1 1
             goad::draw::fixed_box 0 0 $size $size
             property GOAD_KIND tap
-        } message options]} {
-            goad::draw::discard $cell
-            return -options $options $message
         }
-        goad::draw::save_cell $cell
         return $cell
     }
 }

@@ -52,8 +52,7 @@ namespace eval goad::ring {
         set corner [goad::leaf::tap_corner $kind]
         lassign [goad::leaf::tap_strip] strip0 strip1
 
-        goad::draw::start $cell
-        if {[catch {
+        goad::draw::build $cell {
             goad::draw::place $inner [expr {-$ix0}] [expr {-$iy0}]
             put $horizontal 0 [expr {-$size}] 0
             put $horizontal 0 $inner_h 0
@@ -101,11 +100,7 @@ namespace eval goad::ring {
             goad::draw::fixed_box [expr {-$size}] [expr {-$size}] [expr {$inner_w + $size}] [expr {$inner_h + $size}]
             property GOAD_KIND ringed
             property GOAD_RING "$kind $tie"
-        } message options]} {
-            goad::draw::discard $cell
-            return -options $options $message
         }
-        goad::draw::save_cell $cell
         return $cell
     }
 }

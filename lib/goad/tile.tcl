@@ -119,8 +119,7 @@ namespace eval goad::tile {
             lappend plan [list $row [lsort -command [list order_by $nets] [unique $below]] [lsort -command [list order_by $nets] [unique $above]]]
         }
 
-        goad::draw::start $cell
-        if {[catch {
+        goad::draw::build $cell {
             set y 0
             set tracks {}
             set drawn_rows {}
@@ -194,11 +193,7 @@ namespace eval goad::tile {
             property GOAD_KIND tiled
             property GOAD_DEVICE "$flavour $w $l"
             property GOAD_PATTERN [join [lmap row $rows {join $row ""}] /]
-        } message options]} {
-            goad::draw::discard $cell
-            return -options $options $message
         }
-        goad::draw::save_cell $cell
         return $cell
     }
 
