@@ -94,7 +94,6 @@ namespace eval goad::tile {
         }
 
         set nets [bus_order $ports $tie]
-        set row_count [llength $rows]
         set columns [expr {[llength [lindex $rows 0]] + 2}]
         set array_w [expr {$columns * $leaf_w}]
         set bus_x0 [expr {$array_w + $pitch}]
@@ -122,7 +121,6 @@ namespace eval goad::tile {
         goad::draw::build $cell {
             set y 0
             set tracks {}
-            set drawn_rows {}
             foreach entry [lreverse $plan] {
                 lassign $entry row below above
                 set base $y
