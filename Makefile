@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY = $(wildcard lib/goad/*.tcl)
 
-.PHONY: all layouts netlists test unit signoff pending clean
+.PHONY: all layouts netlists test pending clean
 
 all: layouts netlists
 
@@ -24,15 +24,8 @@ test: layouts
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/prims.toml || status=1; \
 	signoff run signoff/hpdrv.toml || status=1; \
-	echo "signoff/pending:"; cat signoff/pending; \
+	$(MAKE) --no-print-directory pending; \
 	exit $$status
-
-unit: layouts
-	tclsh tests/all.tcl
-
-signoff: layouts
-	signoff run signoff/prims.toml
-	signoff run signoff/hpdrv.toml
 
 pending:
 	@echo "signoff/pending:"

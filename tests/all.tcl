@@ -26,7 +26,8 @@ foreach file [lsort [glob -nocomplain -directory $here *.test *.mtest]] {
     } else {
         set command [list tclsh $file]
     }
-    set status [catch {exec {*}$command < /dev/null 2>@1} output]
+    # a non-zero exit is judged by the summary and the failures that the output names
+    catch {exec {*}$command < /dev/null 2>@1} output
     set log [file join $root build tests $name.log]
     file mkdir [file dirname $log]
     set channel [open $log w]

@@ -27,7 +27,6 @@ namespace eval goad::tile {
         return $result
     }
 
-    # rows of letters; devices maps a letter to {D net G net S net}; first row on top
     # a hand-drawn leaf is checked, then copied beside the generated ones
     proc take_leaf {path kind} {
         goad::check::leaf $path $kind
@@ -60,6 +59,7 @@ namespace eval goad::tile {
         return [list $leafcell $dummycell]
     }
 
+    # rows of letters; devices maps a letter to {D net G net S net}; first row on top
     proc rows {cell flavour w l rows devices ports options {tie B}} {
         variable track
         variable pitch
