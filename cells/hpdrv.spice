@@ -181,7 +181,7 @@ XR6d VB6 VB6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
 * damping devices M5 and M6 with R_B and C_D
 XRB5 VB5 G5 VSSH sky130_fd_pr__res_xhigh_po_0p35 L=270
 XCD5 G5 GN sky130_fd_pr__cap_mim_m3_1 W=57 L=57
-XM5 GN G5 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
+XM5 GN G5 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=6.5 L=4
 XRB6 VB6 G6 VSSH sky130_fd_pr__res_xhigh_po_0p35 L=270
 XCD6 G6 GP sky130_fd_pr__cap_mim_m3_1 W=57 L=57
 XM6a GP G6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
@@ -196,7 +196,7 @@ XM5x6 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x7 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x8 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x9 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
-XM5x10 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+XM5x10 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
 
 * floating class-AB pair M3 and M4
 XM3a GP VBN GN VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
@@ -306,5 +306,5 @@ XSP5 VBP VPH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
 XCC1 X1 NC sky130_fd_pr__cap_mim_m3_1 W=125 L=125
 XRC NC OUT VSSH sky130_fd_pr__res_xhigh_po_5p73 L=48.5
 XC2 NC OUT sky130_fd_pr__cap_mim_m3_1 W=62 L=62
-XCD2 OUT GN sky130_fd_pr__cap_mim_m3_1 W=52 L=52
+XCD2 OUT GN sky130_fd_pr__cap_mim_m3_1 W=54 L=54
 .ends hpdrv

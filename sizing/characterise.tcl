@@ -1,5 +1,6 @@
-# Runs sizing/devices.sp at tt, 27 C and prints the device lines of
-# sizing/driver.inputs. Usage: tclsh sizing/characterise.tcl ?run-folder?
+# Runs sizing/devices.sp at tt, 27 C and prints the finger counts and the EKV fit
+# lines of sizing/driver.inputs. The small-signal lines come from the schematic
+# (sizing/schematic.tcl). Usage: tclsh sizing/characterise.tcl ?run-folder?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing translinear.tcl]
@@ -42,7 +43,7 @@ foreach line [split $log \n] {
         dict set figures $name $value
     }
 }
-foreach name {gm1 gm2 gm3 cp3 cgd_out iq fingers_m1 fingers_m2} {
+foreach name {fingers_m1 fingers_m2} {
     if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
         fail "ngspice printed no number for $name"
     }
@@ -70,12 +71,6 @@ foreach type {nhv phv} {
 
 set where "ngspice at tt, 27 C (sizing/devices.sp)"
 set lines [list \
-    [list gm1 [dict get $figures gm1] S "input pair, 10 nfet_01v8 4/1 fingers a side at 0.2 uA each, $where"] \
-    [list gm2 [dict get $figures gm2] S "twice the gm of M8 (2 nfet_01v8 4/1 fingers at 5 uA each), M7 and M7' mirroring with a gain of 2, $where"] \
-    [list gm3 [dict get $figures gm3] S "gm of M1 (140 nfet_g5v0d10v5 5/0.5 fingers) plus M2 (240 pfet_g5v0d10v5 5/0.5 fingers) at 300 uA and 1.65 V drain, $where"] \
-    [list cp3 [dict get $figures cp3] F "gate capacitance of M1 and M2 to ac ground (Cgg less Cgd) at 1 MHz, $where"] \
-    [list cgd_out [dict get $figures cgd_out] F "gate-drain capacitance of M1 and M2, in parallel with C_D2, $where"] \
-    [list iq [dict get $figures iq] A "output stage quiescent current of the operating budget, as simulated"] \
     [list fingers_m1 [dict get $figures fingers_m1] 1 "M1 as 700 um of 5/0.5 fingers, as simulated"] \
     [list fingers_m2 [dict get $figures fingers_m2] 1 "M2 as 1200 um of 5/0.5 fingers, as simulated"]]
 foreach type {nhv phv} device {nfet_g5v0d10v5 pfet_g5v0d10v5} {

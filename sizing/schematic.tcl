@@ -1,4 +1,5 @@
-# The driver schematic's G_mD, G_m2, G_m3, output quiescent current, Cc1 and C_D2 at one corner.
+# The driver schematic's G_mD, G_m1, G_m2, G_m3, output gate capacitances, output quiescent current,
+# Cc1 and C_D2 at one corner.
 # Usage: tclsh sizing/schematic.tcl ?-corner tt|ss_hot|ff_cold? ?-patch FILE? ?-netlist FILE? ?-out FOLDER?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -71,9 +72,15 @@ foreach name {XCC1 XCD2} {
 
 set n sky130_fd_pr__nfet_g5v0d10v5
 set p sky130_fd_pr__pfet_g5v0d10v5
+set pair {}
+foreach side {ip in} {
+    for {set i 1} {$i <= 10} {incr i} {
+        lappend pair "@m.xdut.x$side$i.msky130_fd_pr__nfet_01v8\[gm\]"
+    }
+}
 set deck [string map [list @LIB@ [file join $kit sky130.lib.spice] @PROCESS@ $process @TEMP@ $temp \
     @VDD@ $vdd @VDDH@ $vddh @CC1@ "W=[lindex $size(XCC1) 0] L=[lindex $size(XCC1) 1]" \
-    @CD2@ "W=[lindex $size(XCD2) 0] L=[lindex $size(XCD2) 1]" @N@ $n @P@ $p] {schematic values
+    @CD2@ "W=[lindex $size(XCD2) 0] L=[lindex $size(XCD2) 1]" @N@ $n @P@ $p @PAIR@ [join $pair " + "]] {schematic values
 .lib @LIB@ @PROCESS@
 .include cells/hpdrv.spice
 .temp @TEMP@
@@ -95,13 +102,25 @@ xcd2 c2 0 sky130_fd_pr__cap_mim_m3_1 @CD2@
 set num_threads=1
 op
 let gmd = @m.xdut.xm5.m@N@[gm] + @m.xdut.xm6a.m@P@[gm] + @m.xdut.xm6b.m@P@[gm]
+let gm1 = (@PAIR@) / 2
 let gm2 = 2 * (@m.xdut.xm8a.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xm8b.msky130_fd_pr__nfet_01v8[gm])
 let gm3 = 140 * @m.xdut.xm1a.x1.m@N@[gm] + 240 * @m.xdut.xm2a.x1.m@P@[gm]
 let iq = 140 * @m.xdut.xm1a.x1.m@N@[id]
+* bsim4 leaves the overlaps out of [cgg] and [cgd] and gives them as [cgso], [cgdo] and [cgbo].
+* [cgd] is dQg/dVd, so it is subtracted from the drain overlap.
+let cgg_n = @m.xdut.xm1a.x1.m@N@[cgg] + @m.xdut.xm1a.x1.m@N@[cgso] + @m.xdut.xm1a.x1.m@N@[cgdo] + @m.xdut.xm1a.x1.m@N@[cgbo]
+let cgd_n = @m.xdut.xm1a.x1.m@N@[cgdo] - @m.xdut.xm1a.x1.m@N@[cgd]
+let cgg_p = @m.xdut.xm2a.x1.m@P@[cgg] + @m.xdut.xm2a.x1.m@P@[cgso] + @m.xdut.xm2a.x1.m@P@[cgdo] + @m.xdut.xm2a.x1.m@P@[cgbo]
+let cgd_p = @m.xdut.xm2a.x1.m@P@[cgdo] - @m.xdut.xm2a.x1.m@P@[cgd]
+let cp3 = 140 * (cgg_n - cgd_n) + 240 * (cgg_p - cgd_p)
+let cgd_out = 140 * cgd_n + 240 * cgd_p
 let out = v(out)
 echo "gmd = $&gmd"
+echo "gm1 = $&gm1"
 echo "gm2 = $&gm2"
 echo "gm3 = $&gm3"
+echo "cp3 = $&cp3"
+echo "cgd_out = $&cgd_out"
 echo "iq = $&iq"
 echo "out = $&out"
 ac lin 1 1meg 1meg
@@ -123,14 +142,14 @@ if {[catch {sizing::ngspice $folder values.sp} log]} {
 
 set found [dict create]
 foreach line [split $log \n] {
-    if {[regexp {^(gmd|gm2|gm3|iq|out|cc1|cd2) = (.*)$} [string trim $line] -> name value]} {
+    if {[regexp {^(gmd|gm1|gm2|gm3|cp3|cgd_out|iq|out|cc1|cd2) = (.*)$} [string trim $line] -> name value]} {
         if {![string is double -strict $value]} {
             fail "ngspice printed '$value' for $name, see [file join $folder log]"
         }
         dict set found $name $value
     }
 }
-foreach name {gmd gm2 gm3 iq out cc1 cd2} {
+foreach name {gmd gm1 gm2 gm3 cp3 cgd_out iq out cc1 cd2} {
     if {![dict exists $found $name]} {
         fail "ngspice printed no $name, see [file join $folder log]"
     }

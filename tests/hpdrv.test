@@ -147,7 +147,7 @@ set nominal [values -corner tt]
 
 test hpdrv-sizing-runs {the sizing and the schematic values run} -body {
     list $sizing_status [dict get $nominal status] [lsort [dict keys [dict get $nominal values]]]
-} -result {0 0 {cc1 cd2 gm2 gm3 gmd iq out}}
+} -result {0 0 {cc1 cd2 cgd_out cp3 gm1 gm2 gm3 gmd iq out}}
 
 test hpdrv-sizing-held {G_mD, Cc1 and the drawn C_D2 lie within 5 % of the sizing} -body {
     source $sizing_folder/values.tcl

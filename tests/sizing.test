@@ -337,7 +337,7 @@ test characterise-runs {the characterisation runs} -body {
     set characterised
 } -result 0
 
-test characterise-agrees {every device line of the inputs agrees with a new run within 0.5 %} -body {
+test characterise-agrees {every finger and EKV line of the inputs agrees with a new run within 0.5 %} -body {
     set off {}
     foreach line [split $printed \n] {
         lassign $line name value
@@ -346,7 +346,7 @@ test characterise-agrees {every device line of the inputs agrees with a new run 
         }
     }
     list [llength [split [string trim $printed] \n]] $off
-} -result {14 {}}
+} -result {8 {}}
 
 test characterise-gm-slope {M1's gm agrees with its current times the log slope of its transfer curve} -body {
     set points {}
@@ -372,6 +372,59 @@ test characterise-overlap {M1's drain capacitance is near its overlap capacitanc
     set log [read_text $scratch/devices/log]
     regexp {finger_n cgg = (\S+) cgd = (\S+)} $log -> cgg cgd
     close_to $cgd [expr {2.754679e-10 * 5e-6}] 0.2
+} -result 1
+
+# schematic against the committed inputs
+
+set schematic_status [catch {exec tclsh sizing/schematic.tcl -corner tt -out $scratch/schematic 2>@1} schematic_printed]
+set measured [dict create]
+foreach line [split $schematic_printed \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        dict set measured $name $value
+    }
+}
+
+proc finger_caps {type} {
+    global scratch
+    regexp "finger_$type cgg = (\\S+) cgd = (\\S+)" [read_text $scratch/devices/log] -> cgg cgd
+    return [list $cgg $cgd]
+}
+
+test schematic-runs {the schematic values run at tt} -body {
+    set schematic_status
+} -result 0
+
+test schematic-agrees {every small-signal line of the inputs agrees with a new schematic run at tt within 0.5 %} -body {
+    set held {}
+    set off {}
+    dict for {name value} $measured {
+        if {[dict exists $inputs $name]} {
+            lappend held $name
+            if {![close_to $value [dict get $inputs $name] 5e-3]} {
+                lappend off $name
+            }
+        }
+    }
+    list [lsort $held] $off
+} -result {{cgd_out cp3 gm1 gm2 gm3 iq} {}}
+
+# each side carries half the 4 uA tail, and n from 1.2 to 2 bounds gm/I_D = 1/(n U_T)
+test schematic-gm1-by-hand {G_m1 lies between I/(2 U_T) and I/(1.2 U_T) at 2 uA a side} -body {
+    set ut [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set gm1 [dict get $measured gm1]
+    list [expr {$gm1 > 2e-6 / (2 * $ut)}] [expr {$gm1 < 2e-6 / (1.2 * $ut)}]
+} -result {1 1}
+
+test schematic-cp3-fingers {C_p3 is 140 and 240 times Cgg less Cgd of the fingers of sizing/devices.sp, within 5 %} -body {
+    lassign [finger_caps n] cgg_n cgd_n
+    lassign [finger_caps p] cgg_p cgd_p
+    close_to [dict get $measured cp3] [expr {140 * ($cgg_n - $cgd_n) + 240 * ($cgg_p - $cgd_p)}] 0.05
+} -result 1
+
+test schematic-cgd-fingers {Cgd of M1 and M2 is 140 and 240 times the Cgd of the fingers of sizing/devices.sp, within 5 %} -body {
+    lassign [finger_caps n] cgg_n cgd_n
+    lassign [finger_caps p] cgg_p cgd_p
+    close_to [dict get $measured cgd_out] [expr {140 * $cgd_n + 240 * $cgd_p}] 0.05
 } -result 1
 
 # document against the generator
