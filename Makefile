@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY = $(wildcard lib/goad/*.tcl)
 
-.PHONY: all layouts netlists sizing matching test pending clean
+.PHONY: all layouts netlists sizing polefit polefit-doc matching test pending clean
 
 all: layouts netlists sizing
 
@@ -22,6 +22,14 @@ netlists: layouts
 sizing:
 	tclsh sizing/run.tcl
 
+# pole fit of the schematic against the sizing, which doc/sizing.rst must hold
+polefit:
+	tclsh sizing/polefit.tcl
+
+# the same, with the section written into doc/sizing.rst
+polefit-doc:
+	tclsh sizing/polefit.tcl -write 1
+
 # matching check of every cell in the [library] cells list of signoff/prims.toml
 matching: layouts
 	tclsh layout/matching.tcl build/mag
@@ -30,6 +38,7 @@ matching: layouts
 test: layouts
 	@status=0; \
 	$(MAKE) --no-print-directory sizing || status=1; \
+	$(MAKE) --no-print-directory polefit || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory matching || status=1; \
 	signoff run signoff/prims.toml || status=1; \

@@ -275,6 +275,10 @@ proc loop::measure {folder} {
     return [list $figures $notes]
 }
 
+# run as signoff's post script; sourced elsewhere for its procedures
+if {[info script] ne $::argv0} {
+    return
+}
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "loop: SIGNOFF_DIR is not set"
     exit 1

@@ -21,7 +21,7 @@ First review
      - High
      - Every phase-margin row also holds at 10 kohm (line input or open jack), with and without the 470 nH choke. The compensation is sized and the poles are fitted on the 10 kohm load, where equation (9) of the reference paper (Section III) applies. C_D2 is also checked against the choke.
      - Both damping faults on the schematic loop bench at three corners, then the faults check of signoff on the extracted driver.
-     - Run on the schematic, not caught. Both faults ran on the loop bench at three corners with both loads and both chokes, and every phase-margin row still holds: the least margin is 102.2 degrees at 200 pF with the quarter-width pair and 83.9 degrees at 1 pF with C_D2 at a tenth (Driver schematic, Design faults). Both stay as listed misses in pending rows hpdrv:faults:damping_quarter and hpdrv:faults:cd2_tenth. The run on the extracted driver waits for the layout (goad:hpdrv:layout).
+     - Run on the schematic, not caught. Both faults ran on the loop bench at three corners with both loads and both chokes, and every phase-margin row still holds: the least margin is 101.2 degrees at 200 pF with the quarter-width pair and 81.6 degrees at 1 pF with C_D2 at a tenth (Driver schematic, Design faults). The pole fit of ``make polefit`` at tt puts the damped pair of the quarter-width patch at 200 pF and 10 kohm at a Q of 1.28 and 8.08 MHz, 60 times the 134 kHz unity crossing, and the pair of the C_D2 patch at 1 pF at a Q of 0.97 and 54.8 MHz (Compensation sizing, Pole fit). Both stay as listed misses in pending rows hpdrv:faults:damping_quarter and hpdrv:faults:cd2_tenth. The run on the extracted driver waits for the layout (goad:hpdrv:layout).
    * - DR-2
      - The primitives configuration is of kind analog and had no spec row, so the spec check of signoff cannot run and fails every run, which would block every release.
      - High
@@ -57,7 +57,7 @@ First review
      - Medium
      - M5 and M6 are kept in strong inversion, so that G_mD follows their width. The patch changes only M5 and M6, and its effect on G_mD, G_m2, G_m3 and the quiescent current is recorded. A fault that still does not fail its row stays in as a listed miss, and the design is not weakened to catch it.
      - The damping patch on the schematic loop and quiescent benches at three corners, printing G_mD, the quiescent current and the phase margin.
-     - Recorded on the schematic. At a quarter width G_mD falls from 129 to 35 uS at tt, so it follows the width, while G_m2 rises 9 %, G_m3 rises from 9.4 to 17.6 mS and the output current from 281 to 570 uA (quiescent power 2.21 to 2.29 mW). No phase-margin row fails, so the fault stays as a listed miss (hpdrv:faults:damping_quarter).
+     - Recorded on the schematic. At a quarter width G_mD falls from 140 to 37 uS at tt, so it follows the width, while G_m2 rises 5 %, G_m3 rises from 9.4 to 17.6 mS and the output current from 281 to about 570 uA (quiescent power 2.21 to 2.28 mW). No phase-margin row fails, so the fault stays as a listed miss (hpdrv:faults:damping_quarter).
    * - DR-8
      - About 140 simulator runs at three corners (each ngspice start with the combined models takes about 10 s), six to nine THD transients on the RC netlist and three rebuilt and extracted fault copies take about 45 minutes on 8 cores and 80 to 95 minutes on 2, against a CI limit of 60 minutes.
      - Medium
@@ -85,4 +85,4 @@ The second review found one case, in which the loop bench passes a driver that o
      - High
      - Every phase-margin run is followed by a short transient after a small kick, on the same netlist with the same load and choke. The bench reports a phase margin of 0 degrees unless the ringing decays.
      - The kick transient of the loop bench, for every item of the phase-margin rows.
-     - Built. The loop bench runs the kicked transient on the same netlist, load and choke, and pm_deg is 0 unless it decays. tests/loop.test holds a stand-in with a right-half-plane pole pair whose loop gain alone reads 135 degrees and whose pm_deg is 0.
+     - Built. The loop bench runs the kicked transient on the same netlist, load and choke, and pm_deg is 0 unless it decays. tests/loop.test holds a stand-in with a right-half-plane pole pair whose loop gain alone reads 135 degrees and whose pm_deg is 0. The pole fit also flags any fitted pole in the right half-plane, and tests/polefit.test (fit-rhp) fits this case's closed-loop response and flags its pair at 0.376 +/- j1.024.

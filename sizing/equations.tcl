@@ -87,3 +87,24 @@ proc sizing::power_load {vp cf r} {
 proc sizing::efficiency {cf iq ip} {
     return [expr {1.0 / ($cf * (1.0 + 2.0 * $cf * $iq / $ip))}]
 }
+
+# Closed-loop characteristic polynomial of the model at the feedback factor beta: the integrator
+# g1 into Cc1 in series with R_c || C2, ahead of the biquad of (9). Coefficients are ascending
+# in s / scale.
+proc sizing::closed_loop {g1 beta g2 g3 gmd cp3 cd2 cl cc1 rc c2 scale} {
+    set a1 [expr {($gmd * $cl + $g3 * $cd2) / ($g2 * $g3)}]
+    set a2 [expr {($cd2 + $cp3) * $cl / ($g2 * $g3)}]
+    set t2 [expr {$rc * $c2}]
+    set coefficients [list [expr {$beta * $g1}] \
+        [expr {$cc1 + $beta * $g1 * $rc * ($cc1 + $c2)}] \
+        [expr {$cc1 * ($a1 + $t2)}] \
+        [expr {$cc1 * ($a2 + $a1 * $t2)}] \
+        [expr {$cc1 * $a2 * $t2}]]
+    set result {}
+    set power 1.0
+    foreach coefficient $coefficients {
+        lappend result [expr {$coefficient * $power / ($beta * $g1)}]
+        set power [expr {$power * $scale}]
+    }
+    return $result
+}

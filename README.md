@@ -23,15 +23,17 @@ make
 make test
 ```
 
-`make` builds every leaf cell, primitive layout and netlist into `build/`, and runs the compensation sizing. `make test` runs the sizing, the unit tests and the matching check, then `signoff run` on `signoff/prims.toml` and `signoff/hpdrv.toml`, and finally prints `signoff/pending`.
+`make` builds every leaf cell, primitive layout and netlist into `build/`, and runs the compensation sizing. `make test` runs the sizing, the pole fit, the unit tests and the matching check, then `signoff run` on `signoff/prims.toml` and `signoff/hpdrv.toml`, and finally prints `signoff/pending`.
 
 ## Sizing
 
-`make sizing` prints the biquad Q of the NMC, DFCFC and proposed compensation against the load, the chosen G_mD, C_D2 and Cc1 with the elements that go with them, the Appendix A efficiency and the faulted cases, and writes the chosen values to `build/sizing/values.tcl`. Its inputs are in `sizing/driver.inputs`, each with its source. The device lines of that file are printed by `tclsh sizing/characterise.tcl`, which runs `sizing/devices.sp` in ngspice. The compensation sizing manual in doc/ gives the procedure and its results.
+`make sizing` prints the biquad Q of the NMC, DFCFC and proposed compensation against the load, the chosen G_mD, C_D2 and Cc1 with the elements that go with them, the Appendix A efficiency and the faulted cases, and writes the chosen values to `build/sizing/values.tcl`. Its inputs are in `sizing/driver.inputs`, each with its source. The small-signal lines of that file (G_m1, G_m2, G_m3, C_p3, C_gd and I_Q) are printed by `tclsh sizing/schematic.tcl -corner tt` from the driver schematic, and the finger and device-model lines by `tclsh sizing/characterise.tcl`, which runs `sizing/devices.sp` in ngspice. The compensation sizing manual in doc/ gives the procedure and its results.
+
+`make polefit` runs `benches/closedloop.sp` on the schematic and on copies with the two damping faults, fits the closed-loop poles at ten loads (`sizing/fit.tcl`), prints the predicted and fitted Q with every miss, and fails when the pole-fit section of the compensation sizing manual differs from the run. `make polefit-doc` writes that section.
 
 ## Driver schematic
 
-`signoff run signoff/hpdrv.toml` runs the loop bench (`benches/loop.sp`, with `benches/loop.tcl` as its post-processing) and the quiescent bench (`benches/quiescent.sp`) on the schematic until the layout exists. `tclsh sizing/schematic.tcl -corner tt` prints the schematic's G_mD, G_m2, G_m3, output current, Cc1 and C_D2, optionally with a fault patch from `tests/faults`. The driver schematic manual in doc/ gives the stages, the operating point, the phase margins and the design faults.
+`signoff run signoff/hpdrv.toml` runs the loop bench (`benches/loop.sp`, with `benches/loop.tcl` as its post-processing) and the quiescent bench (`benches/quiescent.sp`) on the schematic until the layout exists. `tclsh sizing/schematic.tcl -corner tt` prints the schematic's G_mD, G_m1, G_m2, G_m3, C_p3, C_gd, output current, Cc1 and C_D2, optionally with a fault patch from `tests/faults`. The driver schematic manual in doc/ gives the stages, the operating point, the phase margins and the design faults.
 
 ## Repository
 
