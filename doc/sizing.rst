@@ -235,8 +235,8 @@ or 6.9 uV rms at the output over 20 Hz to 20 kHz with a noise gain of 2.
 
 In the model, G_mD at a quarter raises the Q at 200 pF only to 1.10, and C_D2
 at a tenth leaves the Q at 1 pF at 0.48 and bites at 200 pF and near 40 pF
-instead. At 1 pF and 10 kohm the biquad of (9) lies above 100 MHz, where the
-model no longer holds, so the loop bench on the schematic decides whether each
+instead. At 1 pF and 10 kohm the biquad of (9) lies near 100 MHz, far above
+the loop's crossing, so the loop bench on the schematic decides whether each
 fault fails its row.
 
 Appendix A takes the rms load current as the mean current. For a sine at
@@ -289,10 +289,12 @@ the dominant pair of the same biquad behind the integrator, G_m1 into Cc1 in
 series with R_c and C2 in parallel, closed at the feedback factor of 0.5
 (sizing::closed_loop). A load is a miss where the fitted Q and the Q of (9)
 differ by more than a factor of 1.5, or where (9) predicts a pair (Q above 0.5)
-and the fit finds none. Every miss is given its cause by fixed rules: the 16 ohm
-load is outside equation (9); a fitted pair within a factor of 1.5 of the
-closed model is put down to closing the loop; any other pair is listed as not
-found.
+and the fit finds none. Every miss is given its cause by fixed rules (fit::cause):
+
+* a 16 ohm load lies outside equation (9),
+* a fitted pair within a factor of 1.5 of the closed model is put down to
+  closing the loop,
+* any other pair is listed with its cause not found.
 
 Second method
 ~~~~~~~~~~~~~

@@ -12,15 +12,8 @@ proc fail {message} {
 }
 
 set folder [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build sizing devices]}]
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
-if {![file readable [file join $kit sky130.lib.spice]]} {
-    fail "no sky130A combined models under $env(PDK_ROOT)"
-}
-if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH"
+if {[catch {sizing::kit} kit]} {
+    fail $kit
 }
 
 # run folder

@@ -176,3 +176,25 @@ proc sizing::eng {value unit} {
     }
     return [format "%.3g %s" $value $unit]
 }
+
+# simple table of restructured text
+proc sizing::table {header rows} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set i 0
+        foreach cell $row {
+            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
+            incr i
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row [linsert $rows 0 $header] {
+        lappend lines [string trimright [join [lmap cell $row width $widths {format "%-*s" $width $cell}] "  "]]
+        if {$row eq $header} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}

@@ -239,7 +239,10 @@ proc fit::levy {response order} {
             }
         }
         set previous $magnitudes
-        set weights [lmap m $magnitudes {expr {$m > 0 ? 1.0 / $m : [error "D(s) vanishes on the axis"]}}]
+        if {[tcl::mathfunc::min {*}$magnitudes] <= 0} {
+            error "D(s) of order $order vanishes on the axis"
+        }
+        set weights [lmap m $magnitudes {expr {1.0 / $m}}]
     }
 
     # residual

@@ -14,16 +14,9 @@ proc fail {message} {
     exit 1
 }
 
-set options [dict create -out [file join $root build sizing polefit] \
-    -inputs [file join $root sizing driver.inputs] -doc [file join $root doc sizing.rst] -write 0]
-if {[llength $argv] % 2} {
-    fail "options come in pairs: $argv"
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        fail "unknown option $key (known: [join [dict keys $options] {, }])"
-    }
-    dict set options $key $value
+if {[catch {sizing::options [dict create -out [file join $root build sizing polefit] \
+        -inputs [file join $root sizing driver.inputs] -doc [file join $root doc sizing.rst] -write 0] $argv} options]} {
+    fail $options
 }
 
 # sweep of the deck, and the loads it writes
@@ -39,15 +32,8 @@ set variants {
     cd2_tenth       tests/faults/cd2_tenth.patch
 }
 
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
-if {![file readable [file join $kit sky130.lib.spice]]} {
-    fail "no sky130A combined models under $env(PDK_ROOT)"
-}
-if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH"
+if {[catch {sizing::kit} kit]} {
+    fail $kit
 }
 
 # predicted q from the sizing
@@ -206,31 +192,6 @@ set second [format "At 10 kohm and 200 pF the matrix poles put the dominant pair
     [fit::hertz [dict get $fitted_pair frequency]] [dict get $fitted_pair q] \
     [expr {100 * [dict get $agreement magnitude]}] [expr {100 * [dict get $agreement q]}] [join $real ", "]]
 
-proc eng {value unit} {
-    return [sizing::eng $value $unit]
-}
-
-proc table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [linsert $rows 0 $header] {
-        lappend lines [string trimright [join [lmap cell $row width $widths {format "%-*s" $width $cell}] "  "]]
-        if {$row eq $header} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 proc entries {variant} {
     global results
     set list {}
@@ -264,7 +225,7 @@ proc comparison {variant} {
             lappend misses "* [dict get $entry name]: [dict get $entry cause]"
         }
     }
-    set text [table {C_L load "Q of (9)" "Q closed" "fitted Q" ratio "pair at" "unity crossing" order RHP verdict} $rows]
+    set text [sizing::table {C_L load "Q of (9)" "Q closed" "fitted Q" ratio "pair at" "unity crossing" order RHP verdict} $rows]
     if {[llength $misses]} {
         append text "\n\nMisses:\n\n" [join $misses \n]
     } else {
@@ -300,7 +261,7 @@ proc poles {variant} {
         lassign [split [dict get $entry name] ,] capacitance load
         lappend rows [list $capacitance [string trim $load] [format %.2g [dict get $entry fitted rms]] [join $list ", "]]
     }
-    return [table {C_L load residual poles} $rows]
+    return [sizing::table {C_L load residual poles} $rows]
 }
 
 set sections {}

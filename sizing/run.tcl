@@ -8,34 +8,6 @@ foreach part {equations translinear design} {
 set inputs_path [expr {$argc > 0 ? [lindex $argv 0] : [file join $root sizing driver.inputs]}]
 set folder [expr {$argc > 1 ? [lindex $argv 1] : [file join $root build sizing]}]
 
-proc table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [linsert $rows 0 $header] {
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format "%-*s" $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {$row eq $header} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 proc eng {value unit} {
     return [sizing::eng $value $unit]
 }
@@ -71,7 +43,7 @@ foreach cl $loads {
         [format %.3f [lindex $dfcfc end]] [format %.3f [lindex $proposed end]]]
 }
 lappend sections "Biquad Q against the load (10 kohm)" \
-    [table {C_L NMC DFCFC proposed} $rows]
+    [sizing::table {C_L NMC DFCFC proposed} $rows]
 
 set rows {}
 set sized [list "C_c2 = [eng $cc2 F] for Q = 0.707 at 22 nF" "chosen G_mD, no C_D2" "chosen values"]
@@ -81,7 +53,7 @@ foreach name {NMC DFCFC proposed} list [list $nmc $dfcfc $proposed] how $sized {
 }
 lappend rows [list "proposed, analytic" [format %.3f [dict get $chosen analytic_q]] \
     [eng [dict get $chosen analytic_cl] F] "chosen values"]
-lappend sections "Peak Q from 1 pF to 22 nF" [table {network "peak Q" "at C_L" "sized with"} $rows]
+lappend sections "Peak Q from 1 pF to 22 nF" [sizing::table {network "peak Q" "at C_L" "sized with"} $rows]
 
 # chosen values
 set wcl [dict get $chosen w_cl]
@@ -95,7 +67,7 @@ set rows [list \
     [list R_B [eng [dict get $chosen r_b] Ohm] [format "G_mD R_B = %.0f" [expr {$gmd * $r_b}]]] \
     [list R_c [eng [dict get $chosen rc] Ohm] "zero at $zero_ratio omega_CL"] \
     [list C2 [eng [dict get $chosen c2] F] "pole at $pole_ratio omega_CL"]]
-lappend sections "Chosen values" [table {element value note} $rows]
+lappend sections "Chosen values" [sizing::table {element value note} $rows]
 
 # loop figures at the largest load
 set w0 [expr {sqrt($gm2 * $gm3 / (($node + $cd2) * $cl_max))}]
@@ -109,7 +81,7 @@ set rows [list \
     [list "loss bandwidth over 2 omega_CL, (5)" [format %.2f [expr {$gmd / ($node + $cd2) / (2 * $wcl)}]]] \
     [list "omega_23 squared over 2 omega_CL squared at 22 nF, (6)" [format %.2f [expr {$w0 * $w0 / (2 * $wcl * $wcl)}]]] \
     [list "node capacitance C_p3" [eng $node F]]]
-lappend sections "Loop at the largest load" [table {figure value} $rows]
+lappend sections "Loop at the largest load" [sizing::table {figure value} $rows]
 
 # efficiency, appendix a
 set vp [expr {$peak_current * $r_load}]
@@ -123,7 +95,7 @@ foreach name {sine music} cf [list [expr {sqrt(2.0)}] [expr {pow(10.0, $crest_mu
     }
 }
 lappend sections "Efficiency at 50 mA peak into 16 ohm" \
-    [table {signal "crest factor" I_Q P_AVG P_L P_EFF} $rows]
+    [sizing::table {signal "crest factor" I_Q P_AVG P_L P_EFF} $rows]
 
 # damping faults, q where each should bite
 set rows {}
@@ -143,7 +115,7 @@ foreach name {nominal "G_mD / 4" "C_D2 / 10"} g [list $gmd [expr {$gmd / 4}] $gm
     lappend rows $row
 }
 lappend sections "Damping faults, biquad Q (10 kohm)" \
-    [table {case "1 pF" "200 pF" "1 nF" "22 nF" peak "over the bound at"} $rows]
+    [sizing::table {case "1 pF" "200 pF" "1 nF" "22 nF" peak "over the bound at"} $rows]
 
 # bias copy faults
 set nmos [dict create vt $nhv_vt n $nhv_n is $nhv_is]
@@ -157,7 +129,7 @@ foreach ratio [list 1 4 $copy_fault] {
         [format "%.2f mW" [expr {1000 * [dict get $fault iq] * 2 * $vddh}]]]
 }
 lappend sections "Bias copy M1b at a fraction of its width" \
-    [table {"M1b width" "copy step" I_Q rise "output stage power"} $rows]
+    [sizing::table {"M1b width" "copy step" I_Q rise "output stage power"} $rows]
 
 # report
 set report {}

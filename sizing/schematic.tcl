@@ -16,28 +16,17 @@ set corners {
     ff_cold {process ff temp -40 vdd 0.945 vddh 1.7325}
 }
 
-set options [dict create -corner tt -patch "" -netlist [file join $root cells hpdrv.spice] \
-    -out [file join $root build sizing schematic]]
-if {[llength $argv] % 2} {
-    fail "options come in pairs: $argv"
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        fail "unknown option $key (known: [join [dict keys $options] {, }])"
-    }
-    dict set options $key $value
+if {[catch {sizing::options [dict create -corner tt -patch "" -netlist [file join $root cells hpdrv.spice] \
+        -out [file join $root build sizing schematic]] $argv} options]} {
+    fail $options
 }
 set corner [dict get $options -corner]
 if {![dict exists $corners $corner]} {
     fail "unknown corner '$corner' (known: [join [dict keys $corners] {, }])"
 }
 dict with corners $corner {}
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
-if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH"
+if {[catch {sizing::kit} kit]} {
+    fail $kit
 }
 set netlist [dict get $options -netlist]
 if {![file readable $netlist]} {

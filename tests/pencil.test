@@ -354,43 +354,6 @@ test arguments {a run without TOP_HZ fails} -body {
         [regexp {usage: python3 sizing/pencil.py LOG AC_FILE TOP_HZ} $output]
 } -result {1 1}
 
-# the driver, composed as sizing/polefit.tcl composes its decks
-
-test driver {benches/pencil.sp on cells/hpdrv.spice gives left-half-plane poles and a pair between 1 and 20 MHz with Q between 0.5 and 3} -body {
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
-    set folder [file join $scratch driver]
-    file mkdir [file join $folder cells]
-    file copy -force cells/hpdrv.spice [file join $folder cells]
-    file copy -force [file join $kit spinit] [file join $folder .spiceinit]
-    set lines [split [read_text benches/pencil.sp] \n]
-    set header [list [lindex $lines 0] ".lib [file join $kit sky130.lib.spice] tt" ".include cells/hpdrv.spice" \
-        ".temp 27" ".param vdd=0.9 vddh=1.65" ".options klu"]
-    write_text [file join $folder pencil.sp] [join [concat $header [lrange $lines 1 end]] \n]
-    run_deck $folder pencil.sp
-
-    set result [pencil [file join $folder log] [file join $folder pencil_ac.txt] 1e8]
-    set report [lmap pole [dict get $result poles] {string cat "pole = " $pole}]
-    lappend report "ac_error = [dict get $result error]" [dict get $result message]
-    write_text [file join $folder poles.txt] [join $report \n]\n
-    set stable 1
-    set pairs 0
-    foreach pole [dict get $result poles] {
-        lassign $pole re im
-        if {$re >= 0} {
-            set stable 0
-        }
-        set hertz [expr {hypot($re, $im) / (2 * $pi)}]
-        if {$im > 0 && $re < 0 && $hertz >= 1e6 && $hertz <= 20e6} {
-            set q [expr {hypot($re, $im) / (-2 * $re)}]
-            if {$q >= 0.5 && $q <= 3} {
-                incr pairs
-            }
-        }
-    }
-    list [dict get $result status] [expr {[llength [dict get $result poles]] > 0}] $stable [expr {$pairs > 0}]
-} -result {0 1 1 1}
+# make polefit runs benches/pencil.sp on the driver and holds its pair to the fit
 
 cleanupTests

@@ -391,4 +391,23 @@ test splice-no-markers {a document without the markers fails} -body {
     fit::splice "Title\n" "new line\n" 0
 } -returnCodes error -result {no '.. begin pole fit' and '.. end pole fit' lines}
 
+# the runner's own errors, before any simulation
+
+test runner-option {an unknown option fails} -body {
+    list [catch {exec tclsh sizing/polefit.tcl -nooption 1 2>@1} output] [lindex [split $output \n] 0]
+} -result {1 {polefit: unknown option -nooption (known: -out, -inputs, -doc, -write)}}
+
+test runner-kit {a machine without PDK_ROOT fails} -body {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    set status [catch {exec tclsh sizing/polefit.tcl -out [file join $scratch runner] 2>@1} output]
+    set env(PDK_ROOT) $saved
+    list $status [lindex [split $output \n] 0]
+} -result {1 {polefit: PDK_ROOT is not set}}
+
+test runner-inputs {a garbled sizing input fails} -body {
+    list [catch {exec tclsh sizing/polefit.tcl -inputs tests/cases/sizing_garbled.inputs -out [file join $scratch runner] 2>@1} output] \
+        [string match "polefit: sizing inputs: *" $output]
+} -result {1 1}
+
 cleanupTests
