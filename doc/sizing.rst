@@ -447,6 +447,24 @@ Misses:
 
 The worst ratio is 6.58, at 1 pF, 16 ohm.
 
+Fitted poles, M5 and M6 at a quarter width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======  =======  ========  ============================================================================
+C_L     load     residual  poles
+======  =======  ========  ============================================================================
+1 pF    10 kohm  8e-05     83.1 kHz real, 1.92 MHz real, 10.1 MHz Q 0.52, 402 MHz Q 0.51
+200 pF  10 kohm  7.5e-05   83.1 kHz real, 1.89 MHz real, 8.08 MHz Q 1.28, 10.2 MHz real
+1 nF    10 kohm  6.8e-05   83.3 kHz real, 3.82 MHz Q 3.11, 1.8 MHz real, 9.95 MHz real
+5 nF    10 kohm  3.5e-05   84 kHz real, 1.81 MHz Q 5.04, 1.61 MHz real, 9.73 MHz real
+22 nF   10 kohm  3.5e-07   11.3 kHz real, 87.4 kHz real, 901 kHz Q 2.61, 1.42 MHz real, 10.2 MHz real
+1 pF    16 ohm   2.6e-05   11.4 kHz real, 64.7 kHz real, 1.71 MHz Q 0.57, 10.1 MHz real, 465 MHz Q 0.51
+200 pF  16 ohm   3.4e-05   11.4 kHz real, 64.7 kHz real, 1.73 MHz Q 0.57, 10.7 MHz real
+1 nF    16 ohm   3.5e-05   11.5 kHz real, 64.8 kHz real, 1.83 MHz Q 0.58, 7.68 MHz real
+5 nF    16 ohm   6.8e-05   11.5 kHz real, 65.2 kHz real, 1.83 MHz Q 0.91, 1.9 MHz real
+22 nF   16 ohm   3.5e-05   11.4 kHz real, 67 kHz real, 993 kHz Q 1.29, 1.45 MHz real
+======  =======  ========  ============================================================================
+
 C_D2 at a tenth
 ~~~~~~~~~~~~~~~
 
@@ -475,6 +493,24 @@ Misses:
 * 22 nF, 16 ohm: Equation (9) has no load resistor and does not describe the 16 ohm load, where the output stage gain G_m3 R_L is only 0.15; the fitted pair at 18.7 kHz lies below the unity crossing at 33.9 kHz.
 
 The worst ratio is 4.24, at 22 nF, 10 kohm.
+
+Fitted poles, C_D2 at a tenth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======  =======  ========  =========================================================================================================================
+C_L     load     residual  poles
+======  =======  ========  =========================================================================================================================
+1 pF    10 kohm  1.8e-06   11.1 kHz real, 81.7 kHz real, 1.76 MHz real, 22.3 MHz real, 54.8 MHz Q 0.97, 127 MHz Q 0.54, 221 MHz real, 479 MHz Q 0.55
+200 pF  10 kohm  3.8e-06   11.1 kHz real, 82 kHz real, 1.8 MHz real, 11 MHz Q 1.61, 55.5 MHz real, 176 MHz real
+1 nF    10 kohm  1.5e-06   11.1 kHz real, 83.2 kHz real, 2.19 MHz real, 4.5 MHz Q 0.74, 52.2 MHz real, 184 MHz real
+5 nF    10 kohm  7.1e-05   90.1 kHz real, 1.13 MHz Q 0.63, 6.42 MHz real
+22 nF   10 kohm  3.6e-06   11.3 kHz real, 150 kHz Q 0.60, 1.08 MHz real, 6.92 MHz real
+1 pF    16 ohm   2.6e-06   8.96 kHz real, 18.2 kHz Q 0.55, 1.36 MHz real, 9.55 MHz real, 42.8 MHz real, 439 MHz Q 0.51
+200 pF  16 ohm   7e-07     8.95 kHz real, 18.2 kHz Q 0.55, 1.36 MHz real, 10.2 MHz real, 43.6 MHz Q 0.50, 290 MHz real
+1 nF    16 ohm   2.7e-07   8.94 kHz real, 18.2 kHz Q 0.55, 1.38 MHz real, 9.61 MHz Q 0.57, 48.3 MHz real, 235 MHz real
+5 nF    16 ohm   7.3e-06   9.01 kHz real, 18.3 kHz Q 0.54, 1.57 MHz real, 2.7 MHz real, 5.91 MHz real
+22 nF   16 ohm   1.8e-06   8.95 kHz real, 18.7 kHz Q 0.54, 894 kHz Q 0.50, 6.91 MHz real
+======  =======  ========  =========================================================================================================================
 
 No fitted pole lies in the right half-plane within the band.
 

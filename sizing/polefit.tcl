@@ -269,7 +269,9 @@ lappend sections "Against the matrix poles" $second
 lappend sections "Fitted against predicted Q" [comparison nominal]
 lappend sections "Fitted poles" [poles nominal]
 lappend sections "M5 and M6 at a quarter width" [comparison damping_quarter]
+lappend sections "Fitted poles, M5 and M6 at a quarter width" [poles damping_quarter]
 lappend sections "C_D2 at a tenth" [comparison cd2_tenth]
+lappend sections "Fitted poles, C_D2 at a tenth" [poles cd2_tenth]
 
 set report ".. written by sizing/polefit.tcl (make polefit-doc) from the run of make polefit\n\n"
 foreach {title body} $sections {
