@@ -365,7 +365,7 @@ Results
 Against the matrix poles
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 10 kohm and 200 pF the matrix poles put the dominant pair at 5.87 MHz with a Q of 1.084, and the fit at 5.87 MHz with a Q of 1.084, +0.00 % in magnitude and -0.00 % in Q. The matrix poles below 20 MHz on the real axis lie at 8.58 kHz, 12 kHz, 82.5 kHz, 1.93 MHz, 13 MHz.
+At 10 kohm and 200 pF the matrix poles put the dominant pair at 5.87 MHz with a Q of 1.084, and the fit at 5.87 MHz with a Q of 1.084. The two differ by less than 0.1 % in magnitude and in Q. The matrix poles below 20 MHz on the real axis lie at 8.58 kHz, 12 kHz, 82.5 kHz, 1.93 MHz, 13 MHz.
 
 Fitted against predicted Q
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

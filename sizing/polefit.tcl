@@ -187,10 +187,18 @@ foreach pole $matrix {
         lappend real [fit::hertz [dict get $pole frequency]]
     }
 }
-set second [format "At 10 kohm and 200 pF the matrix poles put the dominant pair at %s with a Q of %.3f, and the fit at %s with a Q of %.3f, %+.2f %% in magnitude and %+.2f %% in Q. The matrix poles below 20 MHz on the real axis lie at %s." \
+# the difference is printed as the least of a few bounds, so that the last bits of the
+# eigenvalues, which follow the machine's blas kernel, cannot change the document
+set apart [expr {max(abs([dict get $agreement magnitude]), abs([dict get $agreement q]))}]
+foreach bound {0.001 0.01 0.05} {
+    if {$apart < $bound} {
+        break
+    }
+}
+set second [format "At 10 kohm and 200 pF the matrix poles put the dominant pair at %s with a Q of %.3f, and the fit at %s with a Q of %.3f. The two differ by less than %g %% in magnitude and in Q. The matrix poles below 20 MHz on the real axis lie at %s." \
     [fit::hertz [dict get $matrix_pair frequency]] [dict get $matrix_pair q] \
     [fit::hertz [dict get $fitted_pair frequency]] [dict get $fitted_pair q] \
-    [expr {100 * [dict get $agreement magnitude]}] [expr {100 * [dict get $agreement q]}] [join $real ", "]]
+    [expr {100 * $bound}] [join $real ", "]]
 
 proc entries {variant} {
     global results
