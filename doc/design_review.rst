@@ -63,7 +63,7 @@ First review
      - Medium
      - CI must end within 60 minutes on whatever machine runs it. The fault step is budgeted at 20 minutes, and the short forms of the benches are trimmed once the bench set of one corner has been timed on 2 cores.
      - The CI time on 8 cores, recorded by every issue that adds benches, and one run limited to 2 cores when the driver benches land.
-     - Measured with the loop and quiescent benches on the schematic. One corner's loop and quiescent runs take 179 s on 2 cores and 67 s on 8. CI on a clean clone took 878 s on 2 cores (``taskset -c 0,1``), of which the driver's spec check took 511 s and its faults check 269 s, and 358 s on 8 cores. The THD transients and the extracted netlist are not in it yet, so the budget is measured again when they land.
+     - Measured with the loop and quiescent benches on the schematic. One corner's loop and quiescent runs take 179 s on 2 cores and 67 s on 8. CI on a clean clone took 878 s on 2 cores (``taskset -c 0,1``), of which the driver's spec check took 511 s and its faults check 269 s, and 358 s on 8 cores. The THD transients and the extracted netlist are not in it yet, so the budget is measured again when they land. With the pole fit (``make polefit``, three closed-loop decks at ten loads, the matrix poles and 30 rational fits) and its tests, CI on a clean clone took 1637 s on 2 cores (``taskset -c 0,1``), of which the driver's spec check took 686 s and its faults check 498 s, and 776 s on 8 cores (spec check 226 s, faults check 212 s). ``make polefit`` alone took 5.1 minutes on 2 cores.
 
 Second review
 -------------
