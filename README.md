@@ -10,6 +10,7 @@ The project needs the following on the machine:
 - ngspice
 - netgen
 - tclsh with tcllib
+- python3 with numpy, for the matrix poles of the pole fit (`.ci/run` installs numpy when it is missing)
 - the sign-off command `signoff`, which is installed on the machine and is not part of this repository
 
 A sign-off run is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list.
