@@ -465,6 +465,7 @@ proc fit::worst {rows} {
 # One sentence on the cause of a miss. The entry holds the load resistance (load, in ohm), the
 # predicted Q, the fitted pair and the pair of the closed-loop model (each a pole dict or empty),
 # the model's real poles in Hz, the unity crossing in Hz and the output stage gain G_m3 R_L.
+# Frequencies are written by sizing::eng, so sizing/design.tcl must be loaded.
 proc fit::cause {entry} {
     variable q_factor
     dict with entry {}
@@ -475,21 +476,21 @@ proc fit::cause {entry} {
         }
         set where [expr {[dict get $pair frequency] < $crossing ? "below" : "above"}]
         return [format "%s; the fitted pair at %s lies %s the unity crossing at %s." $text \
-            [hertz [dict get $pair frequency]] $where [hertz $crossing]]
+            [sizing::eng [dict get $pair frequency] Hz] $where [sizing::eng $crossing Hz]]
     }
     if {$pair eq ""} {
         return [format "Equation (9) predicts a pair of Q %.3f, but the fit finds no complex pair in the band." $predicted]
     }
     if {$model eq ""} {
         return [format "The fitted pair (Q %.3f at %s) has no counterpart in equation (9) or in the model closed through Cc1, R_c and C2, which gives only real poles; the cause is not found." \
-            [dict get $pair q] [hertz [dict get $pair frequency]]]
+            [dict get $pair q] [sizing::eng [dict get $pair frequency] Hz]]
     }
     set agree [expr {abs(log([dict get $pair q] / [dict get $model q])) <= log($q_factor)}]
     if {!$agree} {
         return [format "Neither equation (9) (Q %.3f) nor the model closed through Cc1, R_c and C2 (Q %.3f at %s) is within a factor of %g of the fitted pair (Q %.3f at %s); the cause is not found." \
-            $predicted [dict get $model q] [hertz [dict get $model frequency]] $q_factor [dict get $pair q] [hertz [dict get $pair frequency]]]
+            $predicted [dict get $model q] [sizing::eng [dict get $model frequency] Hz] $q_factor [dict get $pair q] [sizing::eng [dict get $pair frequency] Hz]]
     }
-    set closed [format "the model closed through Cc1, R_c and C2 gives Q %.3f at %s" [dict get $model q] [hertz [dict get $model frequency]]]
+    set closed [format "the model closed through Cc1, R_c and C2 gives Q %.3f at %s" [dict get $model q] [sizing::eng [dict get $model frequency] Hz]]
     if {$predicted <= 0.5} {
         set lower 0
         foreach frequency $model_real {
@@ -503,15 +504,6 @@ proc fit::cause {entry} {
     }
     return [format "Closing the loop moves the biquad of equation (9) (Q %.3f); %s, within a factor of %g of the fit." \
         $predicted $closed $q_factor]
-}
-
-proc fit::hertz {value} {
-    foreach {scale prefix} {1e9 G 1e6 M 1e3 k} {
-        if {$value >= $scale * 0.9995} {
-            return [format "%.3g %sHz" [expr {$value / $scale}] $prefix]
-        }
-    }
-    return [format "%.3g Hz" $value]
 }
 
 # The document with the section put between its marker lines when write is true; otherwise the

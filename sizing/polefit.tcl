@@ -178,13 +178,13 @@ if {[catch {
 }
 if {![dict get $agreement within]} {
     fail [format "the fit at 10 kohm and 200 pF (Q %.3f at %s) differs from the matrix poles (Q %.3f at %s) by more than 5 %%" \
-        [dict get $fitted_pair q] [fit::hertz [dict get $fitted_pair frequency]] \
-        [dict get $matrix_pair q] [fit::hertz [dict get $matrix_pair frequency]]]
+        [dict get $fitted_pair q] [sizing::eng [dict get $fitted_pair frequency] Hz] \
+        [dict get $matrix_pair q] [sizing::eng [dict get $matrix_pair frequency] Hz]]
 }
 set real {}
 foreach pole $matrix {
     if {![dict exists $pole q] && [dict get $pole frequency] < 20e6} {
-        lappend real [fit::hertz [dict get $pole frequency]]
+        lappend real [sizing::eng [dict get $pole frequency] Hz]
     }
 }
 # the difference is printed as the least of a few bounds, so that the last bits of the
@@ -196,8 +196,8 @@ foreach bound {0.001 0.01 0.05} {
     }
 }
 set second [format "At 10 kohm and 200 pF the matrix poles put the dominant pair at %s with a Q of %.3f, and the fit at %s with a Q of %.3f. The two differ by less than %g %% in magnitude and in Q. The matrix poles below 20 MHz on the real axis lie at %s." \
-    [fit::hertz [dict get $matrix_pair frequency]] [dict get $matrix_pair q] \
-    [fit::hertz [dict get $fitted_pair frequency]] [dict get $fitted_pair q] \
+    [sizing::eng [dict get $matrix_pair frequency] Hz] [dict get $matrix_pair q] \
+    [sizing::eng [dict get $fitted_pair frequency] Hz] [dict get $fitted_pair q] \
     [expr {100 * $bound}] [join $real ", "]]
 
 proc entries {variant} {
@@ -224,8 +224,8 @@ proc comparison {variant} {
             [if {$model eq ""} {string cat none} else {format %.3f [dict get $model q]}] \
             [if {$pair eq ""} {string cat none} else {format %.3f [dict get $pair q]}] \
             [if {$ratio eq ""} {string cat -} else {format %.2f $ratio}] \
-            [if {$pair eq ""} {string cat -} else {fit::hertz [dict get $pair frequency]}] \
-            [fit::hertz [dict get $entry crossing]] \
+            [if {$pair eq ""} {string cat -} else {sizing::eng [dict get $pair frequency] Hz}] \
+            [sizing::eng [dict get $entry crossing] Hz] \
             [dict get $entry fitted order] \
             [expr {[llength [dict get $entry unstable]] ? "RHP" : ""}] \
             [expr {[dict get $entry miss] ? "MISS" : ""}]]
@@ -255,7 +255,7 @@ proc poles {variant} {
             if {[dict get $pole im] < 0} {
                 continue
             }
-            set text [fit::hertz [dict get $pole frequency]]
+            set text [sizing::eng [dict get $pole frequency] Hz]
             if {[dict exists $pole q]} {
                 append text [format " Q %.2f" [dict get $pole q]]
             } else {
@@ -289,7 +289,7 @@ set unstable {}
 foreach {variant patch} $variants {
     foreach entry [entries $variant] {
         foreach pole [dict get $entry unstable] {
-            lappend unstable "$variant, [dict get $entry name], [fit::hertz [dict get $pole frequency]]"
+            lappend unstable "$variant, [dict get $entry name], [sizing::eng [dict get $pole frequency] Hz]"
         }
     }
 }

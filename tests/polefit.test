@@ -5,6 +5,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source sizing/equations.tcl
+source sizing/design.tcl
 source sizing/fit.tcl
 set scratch [file join $root build tests polefit]
 file delete -force $scratch
