@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY = $(wildcard lib/goad/*.tcl)
 
-.PHONY: all layouts netlists sizing polefit polefit-doc matching test pending clean
+.PHONY: all layouts netlists sizing polefit polefit-doc thdcheck distortion matching test pending clean
 
 all: layouts netlists sizing
 
@@ -30,6 +30,14 @@ polefit:
 polefit-doc:
 	tclsh sizing/polefit.tcl -write 1
 
+# thd deck as CI runs it against its long form at tt
+thdcheck:
+	tclsh benches/thdcheck.tcl
+
+# distortion study of the committed schematic, THD against amplitude included
+distortion:
+	tclsh benches/distortion.tcl -sweep 1
+
 # matching check of every cell in the [library] cells list of signoff/prims.toml
 matching: layouts
 	tclsh layout/matching.tcl build/mag
@@ -39,6 +47,7 @@ test: layouts
 	@status=0; \
 	$(MAKE) --no-print-directory sizing || status=1; \
 	$(MAKE) --no-print-directory polefit || status=1; \
+	$(MAKE) --no-print-directory thdcheck || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory matching || status=1; \
 	signoff run signoff/prims.toml || status=1; \

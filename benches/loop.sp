@@ -26,6 +26,10 @@ lchoke fb load {max(lchoke, 1f)}
 rload load 0 {rload}
 cload load 0 {cload}
 
+* plain Newton from zero can throw NC past the point where the xhigh_po model of XRC turns
+* negative, so the operating point goes straight to gmin stepping
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

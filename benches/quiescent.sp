@@ -13,6 +13,10 @@ rf out inn 10k
 rload out 0 16
 xdut 0 inn out ibias vdda vssa vddh vssh hpdrv
 
+* Both operating points go straight to gmin stepping. Plain Newton from zero can throw NC, which
+* only XRC holds at dc, past the 290 V where the xhigh_po resistance turns negative, and on to an overflow.
+.option noopiter
+
 .control
 set num_threads=1
 op

@@ -178,15 +178,21 @@ XR5d VB5 VB5 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 XR6a VB6 VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XR6b VB6 VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XR6d VB6 VB6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
-* damping devices M5 and M6 with R_B and C_D
+* damping devices M5 and M6, both on GN, with R_B and C_D
+* G_B/C_D sits near 300 kHz, above the audio band. Lower, the gates follow GN through the band
+* and bend the 16 ohm loop gain. M6 sits on GN and not on GP so that its signal current stays out
+* of the floating pair, and so that its damping still reaches GN when the pair runs starved at -40 C.
 XRB5 VB5 G5 VSSH sky130_fd_pr__res_xhigh_po_0p35 L=270
-XCD5 G5 GN sky130_fd_pr__cap_mim_m3_1 W=57 L=57
-XM5 GN G5 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=6.5 L=4
+XCD5 G5 GN sky130_fd_pr__cap_mim_m3_1 W=11.4 L=11.4
+XM5 GN G5 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 XRB6 VB6 G6 VSSH sky130_fd_pr__res_xhigh_po_0p35 L=270
-XCD6 G6 GP sky130_fd_pr__cap_mim_m3_1 W=57 L=57
-XM6a GP G6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
-XM6b GP G6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
-* rest of the nmos-gate node current
+XCD6 G6 GN sky130_fd_pr__cap_mim_m3_1 W=11.4 L=11.4
+XM6a GN G6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+XM6b GN G6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+* floating-pair source at the density of M6, with no C_D so that it holds through the signal
+XF6a GP VB6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+XF6b GP VB6 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+* rest of the nmos-gate node current, M6's included
 XM5x1 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x2 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x3 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
@@ -196,7 +202,11 @@ XM5x6 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x7 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x8 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XM5x9 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
-XM5x10 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
+XM5x10 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+XM5x11 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+XM5x12 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+XM5x13 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+XM5x14 GN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 
 * floating class-AB pair M3 and M4
 XM3a GP VBN GN VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
@@ -246,15 +256,13 @@ XM2v OUT GP VDDH VDDH hpdrv_p10
 XM2w OUT GP VDDH VDDH hpdrv_p10
 XM2x OUT GP VDDH VDDH hpdrv_p10
 
-* nmos bias copy, M1b at 1/35 of M1, its drain lifted by M1sb to that of M1
+* nmos bias copy, M1b at 2/140 of M1, its drain lifted by M1sb to that of M1
 XCN1 D1B VPH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
 XCN2 D1B VPH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
 XCN3 D1B VPH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
 XCN4 D1B VPH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
 XM1ba D1B B1 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 XM1bb D1B B1 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
-XM1bc D1B B1 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
-XM1bd D1B B1 VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 XM1sb VDDH D1B B1 VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 XSN1 B1 VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XSN2 B1 VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
@@ -268,7 +276,7 @@ XM3bb D3B VBN B1 VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 XM3sb VDDH D3B VBN VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 XSN5 VBN VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 
-* pmos bias copy, M2b at 1/34 of M2
+* pmos bias copy, M2b at 4/240 of M2
 XCP1 D2B VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XCP2 D2B VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
 XCP3 D2B VNH VSSH VSSH sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
@@ -277,9 +285,6 @@ XM2ba D2B B2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
 XM2bb D2B B2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
 XM2bc D2B B2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
 XM2bd D2B B2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
-XM2be D2B B2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
-XM2bf D2B B2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
-XM2bg D2B B2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
 * The followers sit in n-wells of their own and run at a low density, because a full
 * VSG would put the copy drains 0.5 V past those of M2 and M4.
 XM2sb1 VSSH D2B B2 B2 sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5
@@ -306,5 +311,5 @@ XSP5 VBP VPH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
 XCC1 X1 NC sky130_fd_pr__cap_mim_m3_1 W=125 L=125
 XRC NC OUT VSSH sky130_fd_pr__res_xhigh_po_5p73 L=48.5
 XC2 NC OUT sky130_fd_pr__cap_mim_m3_1 W=62 L=62
-XCD2 OUT GN sky130_fd_pr__cap_mim_m3_1 W=54 L=54
+XCD2 OUT GN sky130_fd_pr__cap_mim_m3_1 W=48.5 L=48.5
 .ends hpdrv

@@ -39,7 +39,7 @@ First review
      - High
      - The level shifter feeds the NMOS-gate node, and M1 is sized for +0.5 V of gate voltage at ss_hot after wiring drops (at least 550 um, 700 um drawn). The PMOS gate is pulled towards VSSH through the floating NMOS and keeps nearly its full drive.
      - thd_1v6 at ss_hot on the schematic and on the extracted netlist, and the loop bench printing the peak sink current at ss_hot.
-     - Half run. At ss_hot the schematic reaches +1.008 V and -1.095 V into 16 ohm in the quiescent bench. The THD bench is not built (pending rows hpdrv:spec:thd_1v6 and goad:bench:thd), and the loop bench does not print the peak sink current.
+     - Met on the schematic. At ss_hot the schematic reaches +1.007 V and -1.095 V into 16 ohm in the quiescent bench, and the THD bench gives -81.4 dB at 1.6 Vpp with M1 sinking 50.3 mA at the negative peak (sink_peak_ma). The THD bench prints the peak sink current, not the loop bench, because the peak comes with the full swing. The extracted netlist waits for the layout (pending row hpdrv:spec:thd_1v6).
    * - DR-5
      - The plan allowed 1.6 mV at 1 sigma against a limit of 5 mV on 3 sigma of 30 samples. The standard deviation of 30 samples scatters by about 13 %, so a design at 1.6 mV fails the row with a probability near 0.35 for a given seed set. In addition, a degeneration resistor of one 0.69 um res_xhigh_po unit (4.64 % um body mismatch) adds about 4.3 mV at the input by itself.
      - High
@@ -86,3 +86,95 @@ The second review found one case, in which the loop bench passes a driver that o
      - Every phase-margin run is followed by a short transient after a small kick, on the same netlist with the same load and choke. The bench reports a phase margin of 0 degrees unless the ringing decays.
      - The kick transient of the loop bench, for every item of the phase-margin rows.
      - Built. The loop bench runs the kicked transient on the same netlist, load and choke, and pm_deg is 0 unless it decays. tests/loop.test holds a stand-in with a right-half-plane pole pair whose loop gain alone reads 135 degrees and whose pm_deg is 0. The pole fit also flags any fitted pole in the right half-plane, and tests/polefit.test (fit-rhp) fits this case's closed-loop response and flags its pair at 0.376 +/- j1.024.
+
+Third review
+------------
+
+The first schematic missed both THD rows, and the architecture plan gained a distortion budget. One reviewer who had no part in it checked the budget against the requirements, the plan and the schematic, and found the five cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 6 22 18 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - DR-10
+     - M6 is both the PMOS damping device and the only source of the floating pair M3 and M4, and C_D couples its gate to GP. Below G_B/C_D (about 12 kHz) its gate moves about 0.14 V at 1 kHz against 0.20 V of overdrive, so its current swings from 2.2 to 29 uA at tt (rest 10.8 uA) and the inactive output device falls to 0.19 of the quiescent current (0.17 at ss_hot). With C_D of M6 returned to VB6, THD (h2 to h10, 1.4 Vpp) falls from -56.2 to -73.7 dB at tt and from -43.2 to -68.9 dB at ss_hot. Output current and loop gain, the levers the budget had named, leave this mechanism in place.
+     - High
+     - The floating-pair current is the first lever of the budget. It is held within 20 % of rest at 1.6 Vpp at every corner, with the inactive device above a third of the quiescent current, and the THD bench prints its least and greatest value. Returning C_D to the bias node halves G_mD in the audio band and breaks the Q bound, so it is a diagnosis and not the fix.
+     - The floating-pair figures of the THD bench at three corners, and thd_1v4 and thd_1v6 on the schematic and on the extracted netlist.
+     - Met on the schematic except one share. The redesign puts G_B/C_D of M5 at 295 kHz and of M6 at 583 kHz (Distortion, Redesign). At 1.6 Vpp the floating-pair current stays within 9.8 and 11.9 uA of a 10.6 uA rest at ss_hot, the widest swing of the three corners (-8 % and +12 %). The inactive device keeps at least 0.39, 0.32 and 0.44 of its rest current at tt, ss_hot and ff_cold, so ss_hot misses the third by 0.013. Both THD rows are met on the schematic (pending rows hpdrv:spec:thd_1v4 and hpdrv:spec:thd_1v6 wait for the extracted netlist).
+   * - DR-11
+     - The harmonics of a crossover glitch stay near one level past the twentieth. With M6's gate held, THD at tt reads -73.7 dB summed to h10 and -69.7 dB summed to h20, so a bench stopping at h10 would pass the -70 dB row on a driver that misses it in the 20 kHz band.
+     - High
+     - THD is summed from h2 to h20, and the synthetic-sine check puts energy above h10.
+     - The synthetic-sine cases of tests/thd.test with harmonics at h13 and h19, and the bench against a second DFT.
+     - Built. benches/thd.tcl sums h2 to h20, and tests/thd.test recovers harmonics at h2, h3, h7, h13 and h19 within 0.1 dB and picks the largest above h3 in both orders. A behavioural ngspice source with known harmonics (tests/cases/thd_harmonics.sp) agrees with ngspice's own fourier within 0.1 dB. The review's own DFT deck is not in the project, so the comparison at ss_hot with it was not run. The long form of the bench (four cycles after 2 ms, 0.1 us, reltol 1e-5) agreed with the short form within 0.01 dB at tt, and ``make thdcheck`` holds them within 1 dB in CI.
+   * - DR-12
+     - The budget asked for about 30 dB of loop gain at every harmonic up to 10 kHz. With the first output stage that gives only -63.7 dB at tt and -54.2 dB at ss_hot, and read as 30 dB more it passes the ceiling f_u/f (20.9 dB at 10 kHz at tt). A model T(f) = (f_u/f)(1 + jf/f_B)/(1 + jf/f_p2) fits the bench within 2 dB and shows that G_mD R_B C_D of the damping network (about 1.7 nF) bends the 16 ohm loop, not the gate capacitance, and that the Q bound lets G_m2 rise only 13 %. The budget also quoted 595 uA as the output current, which is the whole VDDH draw, while M1 rose only to about 505 uA.
+     - High
+     - The budget is restated per harmonic. The output stage's own harmonics are measured after DR-10, the loop gain is raised by f_u as far as every phase-margin row keeps 50 degrees, and by G_m3 and L within the power row and the Q bound. The figures are corrected.
+     - The study of each harmonic against the loop gain at its frequency, before and after the change (Distortion).
+     - Run on the schematic at tt and ss_hot (Distortion, Harmonics against the loop gain). Raising G_B/C_D removed the bend from the audio band, so the loop gain into 16 ohm at 10 kHz rose (figures in the study), and G_m3 rose by a third with the output current. f_u was left at the sizing's 120 kHz.
+   * - DR-13
+     - The run-budget table sums to about 53 minutes on 8 cores, and the measured ratio of 878 s on 2 cores to 376 s on 8 puts the whole run past 70 minutes on 2 cores once six 6 ms THD transients are added.
+     - Medium
+     - The short form settles 0.5 ms and analyses one cycle (1.5 ms). The long form runs once as a check. Each issue that adds benches lands only with a measured 2-core CI time under 50 minutes.
+     - The CI time on 2 cores (``taskset -c 0,1``), recorded in DR-8 by every issue that adds benches.
+     - Measured, see DR-8.
+   * - DR-14
+     - The plan said that a higher bandwidth lets the damping network carry the 200 pF to 1 nF loads. At the 3 mW row the 10 kohm crossing rises at most to about 360 kHz, while the biquad of equation (9) rises only with the square root of G_m3, to about 12 MHz at 200 pF and 5 MHz at 1 nF, where it lags the loop by 2 to 4 degrees. A quarter-width G_mD raises Q at 200 pF only from 0.83 to 1.07. The C_D2 fault is further off, with the 1 pF biquad above 100 MHz.
+     - Medium
+     - The sentence is removed. Both damping faults stay listed misses with this calculation as the reason, because catching either would mean weakening the design.
+     - The pole fit on both fault patches (Q and frequency of the damped pair against the unity crossing), and the faults check of signoff on the changed schematic.
+     - FAULTS_STATE
+
+Review of the distortion redesign
+---------------------------------
+
+The distortion redesign moved the damping corner G_B/C_D above the audio band and raised the output quiescent current, a change of operating point. One reviewer who had no part in it got the requirements, a description of the changed design with its figures, and the changed schematic, and worked its own ngspice decks. Its findings are below. The figures in the second column are the reviewer's own, except where a project run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 6 22 18 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - DR-15
+     - With 22 nF and 10 kohm, the damping network of the first version of the redesign (M6 on GP, C_D of 0.27 pF at M5 and 0.14 pF at M6) is resistive only from its corners, 295 kHz and 583 kHz, while the damped pair of that load lies at 150 to 380 kHz. The real part of the damping admittance is 19.7 uS at 158 kHz against 140 uS with the first C_D. At -40 C the class-AB bias copies run short (DR-16), the floating pair is starved and M6's damping on GP no longer reaches GN. The loop bench of the project, on a copy whose limits list as corners tt at -40 C, and ss with high resistors and capacitors at -40 C, both at nominal rails, gives 25.8 and 24.5 degrees at tt and 7.2 and 6.6 degrees at ss for 22 nF and 10 kohm without and with the choke, with 7 to 19 dB of closed-loop peaking. The first schematic gives 55.6 and 55.4 degrees at tt and 45.4 and 45.3 degrees at ss there.
+     - High
+     - M6 moved to GN beside M5, and the floating pair got a source of its own at GP (XF6a and XF6b, no C_D), so that the damping reaches the node of C_D2 whatever the floating pair carries (Distortion, Redesign). Lower corners of M5 alone (attempts m6_on_gp_m5_cd18 and m6_on_gp_m5_cd25, 31 to 38 degrees at tt and 7 to 10 degrees at ss at -40 C) and the reviewer's three decks (C_D of 2.4 pF and 1.2 pF at both devices, and 6.5 pF at M5 alone) did not hold 40 degrees at -40 C together with the THD rows.
+     - The loop bench at 22 nF at tt and ss at -40 C on the copy with those corners, and the phase-margin rows at the three corners of the specification.
+     - Mended at tt, open at ss. The committed schematic keeps 62.6 and 64.4 degrees at tt and -40 C, but only 27.6 and 30.6 degrees at ss and -40 C, where the bias copies of DR-16 still collapse. The phase-margin rows hold at the three corners of the specification (CORNER_22N degrees at 22 nF), and the corner crossings are pending (goad:crossings).
+   * - DR-16
+     - At ss, -40 C and -5 % rails the class-AB bias copies run out of headroom. The PMOS copy stack needs VSG of M2b, M4b (threshold 1.356 V with its body at VDDH) and the follower M4sb, about 3.56 V, and 3.135 V is there. M4 then carries 5 nA and M1 14 uA against 377 uA at tt. At ss and nominal rails M1 carries 91 uA at -40 C and 204 uA at 0 C. The 16 ohm margins fall to 34 degrees and the 22 nF, 10 kohm loop is unstable. The first schematic behaves the same way.
+     - High
+     - Not made in this change. Both copy stacks are to fit in 3.135 V at ss and -40 C with 0.2 V to spare, for example with M4 and M4b in n-wells tied to their sources and a lower-drop drain lift than the VGS followers.
+     - The quiescent bench at ss, -40 C and -5 % rails, with the current of M4 and M1 held in a band, then the loop bench there.
+     - Open, from before the redesign. The pending row goad:crossings names this case.
+   * - DR-17
+     - The reviewer's noise deck gives 83.2 uV rms at the output over 20 Hz to 20 kHz at tt (76.6 dB against 1.6 Vpp) and 89.7 uV at ss_hot, against the 80 dB row, with 79 % of the noise power from the flicker noise of the first-stage NMOS mirror (XMA and XMB). A 100-sample Monte Carlo at tt gives a sigma of 2.12 mV, so 3 sigma is 6.4 mV against the 5 mV offset row. The first schematic gives the same within 0.3 dB.
+     - High
+     - Not made in this change. The mirror area grows (four times gives 80.3 dB and 1.37 mV in the reviewer's deck) or the mirror gets source degeneration.
+     - The noise and offset benches at three corners with the mirror's share printed.
+     - Open, from before the redesign. The benches come with the next step (pending rows hpdrv:spec:snr, hpdrv:spec:offset, goad:bench:noise, goad:bench:offset, goad:dr5_sigma).
+   * - DR-18
+     - The gate capacitance of M5 (55 fF) and M6 (16 fF) divides the gate swing that C_D carries, so G_mD at 10 MHz is 120 uS (M5 37.4, M6 82.7) against 142 uS with the first C_D and 143 uS from the sizing. The test that holds the schematic to the sizing compares the dc gm.
+     - Medium
+     - Not made in this change. With G_mD at 120 uS the analytic peak Q of equation (9) rises from 0.900 to about 0.98 (Q_max goes as 1/sqrt(G_mD)), still under the bound of 1.0. The pole fit (Compensation sizing, Pole fit) shows the fitted Q at 200 pF 1.36 times (9). The sizing is to use C_D/(C_D + C_gg), with M5, M6 and C_D scaled together.
+     - A bench that measures the real part of the damping admittance ten times above its corner, at tt and at -40 C, against the sizing's G_mD within 5 %.
+     - Open. Pending row goad:dr18_gmd.
+   * - DR-19
+     - Neither damping fault fails its row: with M5 and M6 at a quarter width the 200 pF margin rises to 100 to 116 degrees, and with C_D2 at a tenth the 1 pF margin stays at 82 to 88 degrees at the three corners. At 200 pF the output pole G_m3/(2 pi C_L) lies near 10 MHz, about 80 times the crossing.
+     - Medium
+     - None. The design is not weakened to catch them, and both stay listed misses (DR-14).
+     - Both patches at three corners in the faults check of signoff, with the misses printed.
+     - Listed misses, see DR-14.

@@ -104,6 +104,13 @@ let cgd_p = @m.xdut.xm2a.x1.m@P@[cgdo] - @m.xdut.xm2a.x1.m@P@[cgd]
 let cp3 = 140 * (cgg_n - cgd_n) + 240 * (cgg_p - cgd_p)
 let cgd_out = 140 * cgd_n + 240 * cgd_p
 let out = v(out)
+let i_m8 = @m.xdut.xm8a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm8b.msky130_fd_pr__nfet_01v8[id]
+let i_level = @m.xdut.xls1.m@P@[id] + @m.xdut.xls2.m@P@[id] + @m.xdut.xls3.m@P@[id] + @m.xdut.xls4.m@P@[id]
+let i_m3 = @m.xdut.xm3a.m@N@[id] + @m.xdut.xm3b.m@N@[id]
+let i_m4 = @m.xdut.xm4a.m@P@[id] + @m.xdut.xm4b.m@P@[id] + @m.xdut.xm4c.m@P@[id] + @m.xdut.xm4d.m@P@[id]
+let i_m5 = @m.xdut.xm5.m@N@[id]
+let i_m6 = @m.xdut.xm6a.m@P@[id] + @m.xdut.xm6b.m@P@[id]
+let i_source = @m.xdut.xf6a.m@P@[id] + @m.xdut.xf6b.m@P@[id]
 echo "gmd = $&gmd"
 echo "gm1 = $&gm1"
 echo "gm2 = $&gm2"
@@ -112,6 +119,13 @@ echo "cp3 = $&cp3"
 echo "cgd_out = $&cgd_out"
 echo "iq = $&iq"
 echo "out = $&out"
+echo "i_m8 = $&i_m8"
+echo "i_level = $&i_level"
+echo "i_m3 = $&i_m3"
+echo "i_m4 = $&i_m4"
+echo "i_m5 = $&i_m5"
+echo "i_m6 = $&i_m6"
+echo "i_source = $&i_source"
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6
 let cc1 = abs(imag(i(vcc1))) / w
@@ -131,14 +145,14 @@ if {[catch {sizing::ngspice $folder values.sp} log]} {
 
 set found [dict create]
 foreach line [split $log \n] {
-    if {[regexp {^(gmd|gm1|gm2|gm3|cp3|cgd_out|iq|out|cc1|cd2) = (.*)$} [string trim $line] -> name value]} {
+    if {[regexp {^(gmd|gm1|gm2|gm3|cp3|cgd_out|iq|out|i_m8|i_level|i_m3|i_m4|i_m5|i_m6|i_source|cc1|cd2) = (.*)$} [string trim $line] -> name value]} {
         if {![string is double -strict $value]} {
             fail "ngspice printed '$value' for $name, see [file join $folder log]"
         }
         dict set found $name $value
     }
 }
-foreach name {gmd gm1 gm2 gm3 cp3 cgd_out iq out cc1 cd2} {
+foreach name {gmd gm1 gm2 gm3 cp3 cgd_out iq out i_m8 i_level i_m3 i_m4 i_m5 i_m6 i_source cc1 cd2} {
     if {![dict exists $found $name]} {
         fail "ngspice printed no $name, see [file join $folder log]"
     }

@@ -303,6 +303,30 @@ test mirror-missing-netlist {a netlist that is not there fails the run} -body {
     list [dict get $run status] [regexp {no file tests/cases/mirror_absent\.spice} [dict get $run output]]
 } -result {1 1}
 
+# quiescent
+
+# Before the bench skipped plain Newton, it overflowed XRC's model at the three temperatures above ff_cold.
+test quiescent-newton-start {bias copies at half width run clean at ff_cold and 0.1 to 0.35 C above it} -body {
+    set run [simulate quiescent_copies_half tests/cases/quiescent_case.toml quiescent --corner ff_cold --at temp=-40,-39.9,-39.85,-39.65 -j 3]
+    set misses {}
+    set powers {}
+    foreach log [lsort [glob -nocomplain [dict get $run folder]/ff_cold*/run.log]] {
+        set text [read_text $log]
+        foreach line [regexp -all -inline -line {^.*out of range.*$} $text] {
+            lappend misses "[file tail [file dirname $log]]: $line"
+        }
+        foreach name {power_mw iq_out_ua swing_pos_v swing_neg_v} {
+            if {![regexp -line "^$name = ($number)\$" $text -> value]} {
+                lappend misses "[file tail [file dirname $log]]: no $name"
+            } elseif {$name eq "power_mw"} {
+                lappend powers $value
+            }
+        }
+    }
+    set spread [expr {[llength $powers] == 4 ? [tcl::mathfunc::max {*}$powers] / [tcl::mathfunc::min {*}$powers] - 1 : 1}]
+    list [dict get $run status] $misses [expr {$spread < 0.01}]
+} -result {0 {} 1}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed

@@ -147,7 +147,16 @@ set nominal [values -corner tt]
 
 test hpdrv-sizing-runs {the sizing and the schematic values run} -body {
     list $sizing_status [dict get $nominal status] [lsort [dict keys [dict get $nominal values]]]
-} -result {0 0 {cc1 cd2 cgd_out cp3 gm1 gm2 gm3 gmd iq out}}
+} -result {0 0 {cc1 cd2 cgd_out cp3 gm1 gm2 gm3 gmd i_level i_m3 i_m4 i_m5 i_m6 i_m8 i_source iq out}}
+
+# XF6 alone feeds GP at dc, so it carries the floating pair, and the level shifter carries M7'
+test hpdrv-branch-currents {the printed branch currents obey the current balance at GP and the mirror gain of 2} -body {
+    set found [dict get $nominal values]
+    set pair [expr {[dict get $found i_m3] + [dict get $found i_m4]}]
+    set gain [expr {[dict get $found i_level] / [dict get $found i_m8]}]
+    list [expr {abs([dict get $found i_source] / $pair - 1) < 1e-3}] [expr {$gain > 1.8 && $gain < 2.2}] \
+        [expr {[dict get $found i_m5] > 1e-6 && [dict get $found i_m6] > 1e-6}]
+} -result {1 1 1}
 
 test hpdrv-sizing-held {G_mD, Cc1 and the drawn C_D2 lie within 5 % of the sizing} -body {
     source $sizing_folder/values.tcl
