@@ -63,7 +63,7 @@ First review
      - Medium
      - CI must end within 60 minutes on whatever machine runs it. The fault step is budgeted at 20 minutes, and the short forms of the benches are trimmed once the bench set of one corner has been timed on 2 cores.
      - The CI time on 8 cores, recorded by every issue that adds benches, and one run limited to 2 cores when the driver benches land.
-     - Measured with the loop and quiescent benches on the schematic. One corner's loop and quiescent runs take 179 s on 2 cores and 67 s on 8. CI on a clean clone took 878 s on 2 cores (``taskset -c 0,1``), of which the driver's spec check took 511 s and its faults check 269 s, and 358 s on 8 cores. The THD transients and the extracted netlist are not in it yet, so the budget is measured again when they land. With the pole fit (``make polefit``, three closed-loop decks at ten loads, the matrix poles and 30 rational fits) and its tests, CI on a clean clone took 1637 s on 2 cores (``taskset -c 0,1``), of which the driver's spec check took 686 s and its faults check 498 s, and 776 s on 8 cores (spec check 226 s, faults check 212 s). ``make polefit`` alone took 5.1 minutes on 2 cores.
+     - Measured with the loop and quiescent benches on the schematic. One corner's loop and quiescent runs take 179 s on 2 cores and 67 s on 8. CI on a clean clone took 878 s on 2 cores (``taskset -c 0,1``), of which the driver's spec check took 511 s and its faults check 269 s, and 358 s on 8 cores. The THD transients and the extracted netlist are not in it yet, so the budget is measured again when they land. With the pole fit (``make polefit``, three closed-loop decks at ten loads, the matrix poles and 30 rational fits) and its tests, CI on a clean clone took 1637 s on 2 cores (``taskset -c 0,1``), of which the driver's spec check took 686 s and its faults check 498 s, and 776 s on 8 cores (spec check 226 s, faults check 212 s). ``make polefit`` alone took 5.1 minutes on 2 cores. With the THD bench at three corners and its long-form check (``make thdcheck``, about 6.5 minutes of one core), CI on a clean clone of commit e303d44 took 1844 s on 2 cores (``taskset -c 0,1``), with a study running on the other six cores at the same time. The 8-core time of the final commit is not recorded here.
 
 Second review
 -------------
@@ -125,13 +125,13 @@ The first schematic missed both THD rows, and the architecture plan gained a dis
      - Medium
      - The short form settles 0.5 ms and analyses one cycle (1.5 ms). The long form runs once as a check. Each issue that adds benches lands only with a measured 2-core CI time under 50 minutes.
      - The CI time on 2 cores (``taskset -c 0,1``), recorded in DR-8 by every issue that adds benches.
-     - Measured, see DR-8.
+     - Measured: 1844 s on 2 cores with the THD bench, under the 50 minutes of the plan (DR-8).
    * - DR-14
      - The plan said that a higher bandwidth lets the damping network carry the 200 pF to 1 nF loads. At the 3 mW row the 10 kohm crossing rises at most to about 360 kHz, while the biquad of equation (9) rises only with the square root of G_m3, to about 12 MHz at 200 pF and 5 MHz at 1 nF, where it lags the loop by 2 to 4 degrees. A quarter-width G_mD raises Q at 200 pF only from 0.83 to 1.07. The C_D2 fault is further off, with the 1 pF biquad above 100 MHz.
      - Medium
      - The sentence is removed. Both damping faults stay listed misses with this calculation as the reason, because catching either would mean weakening the design.
      - The pole fit on both fault patches (Q and frequency of the damped pair against the unity crossing), and the faults check of signoff on the changed schematic.
-     - FAULTS_STATE
+     - Listed misses. On the committed schematic the pole fit of ``make polefit`` puts the damped pair of the quarter-width patch at 200 pF and 10 kohm at a Q of 1.40 and 9.31 MHz, and the pair of the C_D2 patch at 1 pF at a Q of 0.75 and 59.3 MHz, both far above the unity crossing near 134 kHz (Compensation sizing, Pole fit). The faults check of signoff cannot judge them while the rows wait for the layout, and the phase-margin runs of both patches on the committed schematic were not made in this change. Pending rows hpdrv:faults:damping_quarter and hpdrv:faults:cd2_tenth.
 
 Review of the distortion redesign
 ---------------------------------
@@ -153,7 +153,7 @@ The distortion redesign moved the damping corner G_B/C_D above the audio band an
      - High
      - M6 moved to GN beside M5, and the floating pair got a source of its own at GP (XF6a and XF6b, no C_D), so that the damping reaches the node of C_D2 whatever the floating pair carries (Distortion, Redesign). Lower corners of M5 alone (attempts m6_on_gp_m5_cd18 and m6_on_gp_m5_cd25, 31 to 38 degrees at tt and 7 to 10 degrees at ss at -40 C) and the reviewer's three decks (C_D of 2.4 pF and 1.2 pF at both devices, and 6.5 pF at M5 alone) did not hold 40 degrees at -40 C together with the THD rows.
      - The loop bench at 22 nF at tt and ss at -40 C on the copy with those corners, and the phase-margin rows at the three corners of the specification.
-     - Mended at tt, open at ss. The committed schematic keeps 62.6 and 64.4 degrees at tt and -40 C, but only 27.6 and 30.6 degrees at ss and -40 C, where the bias copies of DR-16 still collapse. The phase-margin rows hold at the three corners of the specification (CORNER_22N degrees at 22 nF), and the corner crossings are pending (goad:crossings).
+     - Mended at tt, open at ss. The committed schematic keeps 94.8 and 97.6 degrees at tt and -40 C, but only 16.3 and 21.0 degrees at ss and -40 C, where the bias copies of DR-16 still collapse. The phase-margin rows hold at the three corners of the specification (73.1 degrees at 22 nF), and the corner crossings are pending (goad:crossings).
    * - DR-16
      - At ss, -40 C and -5 % rails the class-AB bias copies run out of headroom. The PMOS copy stack needs VSG of M2b, M4b (threshold 1.356 V with its body at VDDH) and the follower M4sb, about 3.56 V, and 3.135 V is there. M4 then carries 5 nA and M1 14 uA against 377 uA at tt. At ss and nominal rails M1 carries 91 uA at -40 C and 204 uA at 0 C. The 16 ohm margins fall to 34 degrees and the 22 nF, 10 kohm loop is unstable. The first schematic behaves the same way.
      - High
@@ -178,3 +178,9 @@ The distortion redesign moved the damping corner G_B/C_D above the audio band an
      - None. The design is not weakened to catch them, and both stay listed misses (DR-14).
      - Both patches at three corners in the faults check of signoff, with the misses printed.
      - Listed misses, see DR-14.
+   * - DR-20
+     - On the version with M1b of three fingers and M2b of five, at ss with high resistors and capacitors, -40 C and -5 % rails, the copy drain D4B sits at VSSH and D3B leaves 63 mV across XCN5 and XCN6, because the VSG of the followers M3sb and M4sb (threshold near 1.1 V at ss and cold) exceeds the headroom left to the sinks. M4 then carries 45 nA and M1 14 uA (91 uA at nominal rails). The loop gain with 10 kohm and 1 nF there crosses 0 dB a second time at 1.40 MHz with -7.9 degrees of margin, and a 20 mV step leaves a 1.3 MHz limit cycle of 7.6 mVpp. The plan's figures were also taken on that version and not on the committed netlist.
+     - High
+     - Not made in this change. The reviewer's deck with M3b and M4b diode-connected and the followers M3sb, M4sb, XSN5 and XSP5 removed (M1b back at four fingers and M2b at seven) keeps M1 at 287 and 251 uA at ss and -40 C, one crossing at 156 kHz with 118 degrees, and 2.68 mW at ff, 85 C and +5 % rails. It drops the drain matching of the copies and has not been run over the whole table. The figures of this manual and of the distortion manual were taken again on the committed netlist (``make distortion``).
+     - An operating-point bench at the crossings (ss at -40 C at nominal and -5 % rails, ff at 85 C at both rail extremes) with floors on the current of M1, M3 and M4 and on the drain-source voltage of the copy sinks, and the loop bench there.
+     - Open. The pending row goad:crossings names this case.

@@ -113,11 +113,11 @@ The committed schematic changes the following against the first one.
      - G_mD within 5 % of the sizing with M6 on GN
    * - bias copies M1b and M2b
      - four and seven 5/0.5 fingers
-     - three and five fingers
-     - output current from 281 to 377 uA at tt, G_m3 from 9.41 to 12.3 mS
+     - two and four fingers
+     - output current from 281 to 505 uA at tt, G_m3 from 9.41 to 15.9 mS
    * - C_D2 (XCD2)
      - 54 um square
-     - 51.5 um square
+     - 48.5 um square
      - sizing for the new G_m3
 
 R_B and the bias of M5 and M6 are unchanged. The corner frequency is from an ac run of the
@@ -139,11 +139,13 @@ keeps 55.4 and 45.3 degrees. At -40 C the class-AB bias copies run short of head
 pair runs starved (DR-16), so GP hangs from GN through a weak pair and the damping of M6 no longer
 reaches GN, where C_D2 closes the inner loop. Lowering the corner of M5 alone did not help
 (m6_on_gp_m5_cd18, m6_on_gp_m5_cd25). With both devices on GN (damping_on_gn_cd18) the margin at
--40 C came back, and the committed schematic keeps it with the higher corner. That costs 5.9 dB of
-THD at ss_hot against the first version, because M6's audio-band current now adds to the bend at
-GN, and the floating pair, fed by its own source, no longer swings with the signal. The higher
-output current raises G_m3, which lowers the crossover glitch and speeds the damped pair, so it buys
-THD and 22 nF margin at once within the power row.
+-40 C came back. With the higher corner and the bias copies of three and five fingers
+(damping_on_gn_trimmed) THD at ss_hot was -75.4 dB, 0.6 dB short of the design target, because
+M6's audio-band current now adds to the bend at GN, while the floating pair, fed by its own source,
+no longer swings. Cutting the copies to two and four fingers raised the output current to 505 uA at
+tt. The higher G_m3 lowers the crossover glitch and speeds the damped pair at 22 nF, which took THD
+at ss_hot to -76.4 dB and the 22 nF margin at ff_cold from 52.2 to 73.1 degrees, within the power
+row at 2.17 mW.
 
 The bias copies were cut by finger count and not by finger width. Copies of W = 3.33 um and 3.75 um,
 in another bin of the thick-oxide models than the 5 um output fingers, gave a lower output current
@@ -166,13 +168,13 @@ benches/attempts/before.patch``.
      - ss_hot
      - ff_cold
    * - THD at 1.4 Vpp (dB)
-     - -85.8
-     - -80.7
-     - -91.5
+     - -81.9
+     - -76.4
+     - -88.0
    * - THD at 1.6 Vpp (dB)
-     - -86.4
-     - -81.4
-     - -92.1
+     - -82.4
+     - -77.0
+     - -88.6
    * - THD at 1.4 Vpp, first schematic (dB)
      - -48.7
      - -37.9
@@ -182,38 +184,38 @@ benches/attempts/before.patch``.
      - -36.3
      - -57.3
    * - floating pair at 1.6 Vpp, least / rest / greatest (uA)
-     - 10.1 / 10.8 / 11.8
-     - 9.8 / 10.6 / 11.9
-     - 10.4 / 11.0 / 11.8
+     - 10.8 / 10.8 / 11.7
+     - 10.6 / 10.7 / 11.6
+     - 11.0 / 11.0 / 11.8
    * - the same, first schematic
      - 1.8 / 10.8 / 30.3
      - 1.3 / 10.6 / 30.9
      - 2.5 / 11.0 / 28.5
    * - inactive device, least share at 1.6 Vpp
-     - 0.391
-     - 0.320
-     - 0.444
+     - 0.433
+     - 0.347
+     - 0.493
    * - the same, first schematic
      - 0.183
      - 0.165
      - 0.210
    * - quiescent power (mW)
-     - 1.664
-     - 1.566
-     - 1.696
+     - 2.121
+     - 1.985
+     - 2.173
 
 The design targets, -76 dB at 1.4 Vpp and -66 dB at 1.6 Vpp, hold at every corner, with the least
-margin 4.7 dB at ss_hot and 1.4 Vpp. Against the specification's -70 dB and -60 dB the least
-margins are 10.7 dB and 21.4 dB. The stretch row of -84 dB at 1.4 Vpp is met at tt and ff_cold and
-missed at ss_hot. The floating-pair current stays within -8 % and +12 % of rest at 1.6 Vpp at every
-corner, inside the 20 % of the budget. The inactive output device keeps a third of its rest current
-at tt and ff_cold but only 0.320 at ss_hot, just under the budget's third.
+margin 0.4 dB at ss_hot and 1.4 Vpp. Against the specification's -70 dB and -60 dB the least margins
+are 6.4 dB and 17.0 dB. The stretch row of -84 dB at 1.4 Vpp is met at ff_cold and missed at tt and
+ss_hot. The floating-pair current stays within -1 % and +10 % of rest at 1.6 Vpp at every corner,
+inside the 20 % of the budget, and the inactive output device keeps more than a third of its rest
+current at every corner.
 
-The least phase margins, over both loads and both chokes with the kick, are 80.0, 79.9 and 79.8
-degrees at 1 pF, 200 pF and 1 nF (ss_hot, 16 ohm) and 53.0 degrees at 22 nF (ff_cold, 10 kohm with
-the choke), against 68.5 degrees at 22 nF on the first schematic. The redesign spends 15.5 degrees of
-the 22 nF margin and keeps the 50 degrees of the design target. The 16 ohm margins rose, because
-the higher G_m3 lifts the inner gain into 16 ohm.
+The least phase margins, over both loads and both chokes with the kick, are 78.0, 78.0 and 77.8
+degrees at 1 pF, 200 pF and 1 nF (ss_hot, 16 ohm) and 73.1 degrees at 22 nF (ff_cold, 10 kohm with
+the choke), against 68.5 degrees at 22 nF on the first schematic. With 22 nF and 10 kohm at -40 C and
+nominal rails the committed schematic keeps 94.8 degrees at tt but only 16.3 degrees at ss with high
+resistors and capacitors, where the first schematic keeps 45.3 (DR-15 and DR-16 of the design review).
 
 THD against amplitude
 ~~~~~~~~~~~~~~~~~~~~~
@@ -233,23 +235,23 @@ THD (h2 to h20, dB) of both schematics, from the same runs.
      - 1.4
      - 1.6
    * - tt
+     - -77.3
+     - -77.7
+     - -78.7
      - -79.6
-     - -80.9
-     - -82.2
-     - -83.3
-     - -84.3
-     - -85.1
-     - -85.8
-     - -86.4
+     - -80.5
+     - -81.2
+     - -81.8
+     - -82.4
    * - ss_hot
-     - -74.5
+     - -71.8
+     - -72.2
+     - -73.2
+     - -74.2
+     - -75.0
      - -75.8
-     - -77.1
-     - -78.2
-     - -79.2
-     - -80.0
-     - -80.7
-     - -81.4
+     - -76.4
+     - -77.0
    * - tt, first schematic
      - -51.0
      - -51.7
@@ -279,9 +281,8 @@ Harmonics against the loop gain
 
 Each closed-loop harmonic at 1.4 Vpp, the 16 ohm loop gain |T| at its frequency (16 ohm in
 parallel with 1 nF, no choke, from the loop bench of the same run), and the output stage's own
-harmonic, the closed-loop level plus 20 log10 |1 + T|. Odd orders are shown. On the committed
-schematic the even orders lie 13 dB or more below their odd neighbours, and on the first one within
-4 dB of them. The script prints every order.
+harmonic, the closed-loop level plus 20 log10 |1 + T|. Odd orders are shown, which carry most of
+the power on both schematics. The script prints every order.
 
 .. list-table:: tt, 1.4 Vpp (dB)
    :header-rows: 1
@@ -297,65 +298,65 @@ schematic the even orders lie 13 dB or more below their odd neighbours, and on t
      - -67.6
      - 28.8
      - -38.9
-     - -95.7
+     - -93.8
      - 31.5
-     - -64.2
+     - -62.3
    * - h5
      - -64.2
      - 22.2
      - -42.3
-     - -96.4
+     - -94.4
      - 27.1
-     - -69.3
+     - -67.3
    * - h7
      - -62.3
      - 17.7
      - -45.1
-     - -96.5
-     - 24.2
-     - -72.3
+     - -94.5
+     - 24.1
+     - -70.4
    * - h9
      - -61.1
      - 14.4
      - -47.4
-     - -96.1
-     - 22.0
-     - -74.1
+     - -94.1
+     - 21.9
+     - -72.1
    * - h11
      - -60.3
      - 11.9
      - -49.2
-     - -95.7
+     - -93.7
      - 20.2
-     - -75.5
+     - -73.5
    * - h13
      - -59.8
      - 9.9
      - -50.6
-     - -95.2
-     - 18.8
-     - -76.4
+     - -93.3
+     - 18.7
+     - -74.6
    * - h15
      - -59.5
      - 8.3
      - -51.9
-     - -94.8
+     - -92.9
      - 17.5
-     - -77.3
+     - -75.4
    * - h17
      - -59.5
      - 6.9
      - -53.1
-     - -94.4
+     - -92.5
      - 16.4
-     - -77.9
+     - -76.1
    * - h19
      - -59.7
      - 5.7
      - -54.2
-     - -94.1
+     - -92.2
      - 15.4
-     - -78.6
+     - -76.8
 
 .. list-table:: ss_hot, 1.4 Vpp (dB)
    :header-rows: 1
@@ -371,85 +372,290 @@ schematic the even orders lie 13 dB or more below their odd neighbours, and on t
      - -54.3
      - 25.1
      - -29.4
-     - -91.7
+     - -89.8
      - 29.2
-     - -62.5
+     - -60.6
    * - h5
      - -51.0
      - 18.2
      - -33.4
-     - -91.6
+     - -89.5
      - 24.8
-     - -66.8
+     - -64.7
    * - h7
      - -49.3
      - 13.7
      - -36.4
-     - -91.7
-     - 21.9
-     - -69.8
+     - -89.4
+     - 21.8
+     - -67.6
    * - h9
      - -48.5
      - 10.6
      - -38.8
-     - -91.1
-     - 19.7
-     - -71.4
+     - -88.8
+     - 19.6
+     - -69.2
    * - h11
      - -48.5
      - 8.2
      - -41.1
-     - -90.5
-     - 17.9
-     - -72.6
+     - -88.2
+     - 17.8
+     - -70.4
    * - h13
      - -49.2
      - 6.3
      - -43.4
-     - -90.0
+     - -87.7
      - 16.4
-     - -73.5
+     - -71.3
    * - h15
      - -50.6
      - 4.8
      - -45.9
-     - -89.5
-     - 15.2
-     - -74.3
+     - -87.3
+     - 15.1
+     - -72.2
    * - h17
      - -52.7
      - 3.5
      - -48.9
-     - -89.1
-     - 14.1
-     - -75.0
+     - -86.9
+     - 13.9
+     - -72.9
    * - h19
      - -55.7
      - 2.3
      - -52.5
-     - -88.8
-     - 13.1
-     - -75.7
-
+     - -86.5
+     - 12.9
+     - -73.5
 
 The own harmonics of the output stage fall only slowly with order, as a crossover glitch gives, and
 the loop divides each by |1 + T| at its frequency. Raising G_B/C_D removed the bend that the damping
-network put into the 16 ohm loop gain, which lifted |T| at 10 kHz from 13.1 dB to 21.1 dB at tt,
+network put into the 16 ohm loop gain, which lifted |T| at 10 kHz from 13.1 dB to 21.0 dB at tt,
 and held the floating-pair current, which lowered the output stage's own harmonics by
-24 to 27 dB at tt. Both lie behind the THD gain of 37 dB at tt.
+23 to 25 dB at tt. Both lie behind the THD gain of 33 dB at tt.
 
 Design attempts
 ---------------
 
 Each attempt is a patch in benches/attempts against the committed schematic. Its THD figures were
-made by ``signoff sim signoff/hpdrv.toml thd`` on a copy of the project with the patch applied,
-and the phase margins and powers, where given, by ``signoff sim`` of the loop and quiescent
-benches on the same copy. ``tclsh benches/distortion.tcl -patch benches/attempts/NAME.patch``
-runs all three the same way. All attempts but the last two lines keep C_D2 at 54 um square, and
-all before cd_twentieth_copies_w3v33 keep the first bias copies. A dash is a figure that was not
-run.
+made by ``signoff sim signoff/hpdrv.toml thd`` on a copy of the project with the patch applied, and
+the phase margins and powers, where given, by ``signoff sim`` of the loop and quiescent benches on
+the same copy. ``tclsh benches/distortion.tcl -patch benches/attempts/NAME.patch`` runs all three the
+same way. The first schematic's figures come from that script. The figures at -40 C are from the loop
+bench at 22 nF on a copy whose limits list tt at -40 C, and ss with high resistors and capacitors at
+-40 C, both at nominal rails, as corners. A dash is a figure that was not run. The attempts from
+m6_gate_held to cd_11v4_copies_fingers change the first schematic and keep C_D2 at 54 um square.
 
-ATTEMPTS
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - THD 1.4 Vpp, tt / ss_hot / ff_cold (dB)
+     - THD 1.6 Vpp (dB)
+     - least margin, 1 pF to 1 nF / 22 nF (deg)
+     - 22 nF, 10 kohm at -40 C, tt / ss (deg)
+     - greatest power (mW)
+   * - before
+     - first schematic
+     - -48.7 / -37.9 / -58.1
+     - -45.5 / -36.3 / -57.3
+     - 80.9 / 68.5
+     - 55.4 / 45.3
+     - 1.37
+   * - m6_gate_held
+     - C_D of M6 to VB6
+     - -67.4 / -63.1 / -72.7
+     - -68.1 / -63.9 / -73.3
+     - -
+     - -
+     - -
+   * - float_triple
+     - floating pair at three times, own sources
+     - -44.6 / -36.4 / -54.7
+     - -41.3 / -34.5 / -52.7
+     - -
+     - -
+     - -
+   * - rb_quarter
+     - R_B at a quarter
+     - -66.4 / -60.7 / -72.5
+     - -66.8 / -61.1 / -73.0
+     - -
+     - -
+     - -
+   * - rb_quarter_float_triple
+     - R_B at a quarter, floating pair at three times
+     - -64.7 / -59.3 / -70.5
+     - -65.2 / -59.6 / -71.1
+     - -
+     - -
+     - -
+   * - cd_quarter
+     - C_D at a quarter
+     - -66.8 / -61.1 / -72.9
+     - -67.3 / -61.5 / -73.5
+     - -
+     - -
+     - -
+   * - cd_tenth
+     - C_D at a tenth
+     - -74.9 / -69.5 / -80.9
+     - -75.5 / -70.0 / -81.5
+     - 64.0 / 56.6
+     - -
+     - -
+   * - cd_tenth_copies_w3v33
+     - C_D at a tenth, copies at W = 3.33 um
+     - -75.6 / -70.5 / -80.4
+     - -76.2 / -71.0 / -81.0
+     - -
+     - -
+     - -
+   * - cd_tenth_copies_w2v5
+     - C_D at a tenth, copies at W = 2.5 um
+     - -76.4 / -71.3 / -82.2
+     - -76.9 / -71.8 / -82.8
+     - -
+     - -
+     - -
+   * - cd_tenth_cc1_112
+     - C_D at a tenth, Cc1 at 112 um
+     - -76.8 / -71.3 / -82.8
+     - -77.3 / -71.9 / -83.4
+     - -
+     - -
+     - -
+   * - cd_twentieth
+     - C_D at a twentieth
+     - -80.4 / -75.1 / -86.2
+     - -81.0 / -75.7 / -86.9
+     - 67.8 / 49.3
+     - -
+     - -
+   * - cd_twentieth_cc1_112
+     - C_D at a twentieth, Cc1 at 112 um
+     - -82.2 / -76.9 / -88.1
+     - -82.9 / -77.6 / -88.8
+     - 65.6 / 38.9
+     - -
+     - -
+   * - cd_thirtieth
+     - C_D at a thirtieth
+     - -83.1 / -77.9 / -88.8
+     - -83.7 / -78.6 / -89.5
+     - -
+     - -
+     - -
+   * - m5_tenth_m6_thirtieth
+     - C_D of M5 at a tenth, of M6 at a thirtieth
+     - -80.2 / -74.9 / -86.3
+     - -80.9 / -75.6 / -87.0
+     - -
+     - -
+     - -
+   * - m5_thirtieth_m6_tenth
+     - C_D of M5 at a thirtieth, of M6 at a tenth
+     - -75.7 / -70.4 / -81.6
+     - -76.3 / -70.9 / -82.2
+     - -
+     - -
+     - -
+   * - m6_thirtieth
+     - C_D of M6 alone at a thirtieth
+     - -67.3 / -63.1 / -72.5
+     - -68.0 / -63.8 / -73.2
+     - -
+     - -
+     - -
+   * - cd_twentieth_copies_w3v33
+     - C_D at a twentieth, copies at W = 3.33 um
+     - -81.1 / -76.1 / -85.9
+     - -81.7 / -76.7 / -86.5
+     - 71.2 / 48.5
+     - -
+     - 1.64
+   * - cd_11v4_copies_w3v75
+     - C_D at 11.4 um, copies at W = 3.75 um
+     - -82.5 / -77.4 / -88.2
+     - -83.1 / -78.0 / -88.8
+     - 73.7 / 54.8
+     - -
+     - 1.57
+   * - cd_11v4_copies_fingers
+     - C_D at 11.4 um, copies of three and five fingers
+     - -82.8 / -77.6 / -88.6
+     - -83.4 / -78.2 / -89.2
+     - 75.3 / 60.6
+     - -
+     - 1.70
+   * - m6_on_gp_cd8_cd2_54
+     - as cd_11v4_copies_fingers with C_D of M6 at 8 um
+     - -85.7 / -80.7 / -91.4
+     - -86.4 / -81.3 / -92.1
+     - 79.5 / 51.6
+     - -
+     - -
+   * - m6_on_gp_cd8
+     - the same with C_D2 at 51.5 um
+     - -85.8 / -80.7 / -91.5
+     - -86.4 / -81.4 / -92.1
+     - 79.8 / 53.0
+     - 24.5 / 6.6
+     - 1.70
+   * - m6_on_gp_m5_cd18
+     - m6_on_gp_cd8 with C_D of M5 at 18 um
+     - -82.3 / -77.0 / -88.3
+     - -83.0 / -77.6 / -89.0
+     - -
+     - 31.4 / 7.1
+     - -
+   * - m6_on_gp_m5_cd25
+     - m6_on_gp_cd8 with C_D of M5 at 25 um
+     - -78.2 / -72.8 / -84.3
+     - -78.8 / -73.5 / -85.0
+     - -
+     - 37.0 / 9.1
+     - -
+   * - damping_on_gn_cd18
+     - both damping devices on GN, C_D at 18 um
+     - -73.6 / -67.9 / -80.1
+     - -74.2 / -68.5 / -80.7
+     - -
+     - 71.8 / 110.2
+     - -
+   * - damping_on_gn_cd25
+     - both damping devices on GN, C_D at 25 um
+     - -68.2 / -62.5 / -74.7
+     - -68.8 / -63.1 / -75.3
+     - -
+     - 75.1 / 109.0
+     - -
+   * - damping_on_gn_m6_cd8
+     - both on GN, C_D of M6 at 8 um
+     - -82.8 / -77.6 / -88.7
+     - -83.4 / -78.2 / -89.3
+     - 76.1 / 46.0
+     - 52.4 / 11.1
+     - 1.73
+   * - damping_on_gn_m5_6v5
+     - both on GN, M5 at 6.5/4
+     - -80.3 / -74.8 / -86.5
+     - -80.9 / -75.5 / -87.2
+     - 69.8 / 50.4
+     - 61.0 / 31.7
+     - 1.73
+   * - damping_on_gn_trimmed
+     - both on GN as committed, copies of three and five fingers
+     - -80.8 / -75.4 / -87.0
+     - -81.4 / -76.0 / -87.6
+     - 71.1 / 52.2
+     - 62.6 / 27.6
+     - 1.73
 
 Not covered
 -----------

@@ -334,11 +334,11 @@ Findings
 
 The figures below are from ``make polefit`` on the schematic at tt. At 10 kohm
 and 200 pF the fit and the matrix poles give the same pair within 1 %, and its
-Q of 0.95 at 7.03 MHz is 1.17 times the Q of equation (9). At 1 nF the fitted Q
-of 1.07 is 1.26 times (9), and at 5 nF the model closed through Cc1, R_c and
+Q of 0.97 at 8.62 MHz is 1.23 times the Q of equation (9). At 1 nF the fitted Q
+of 1.14 is 1.31 times (9), and at 5 nF the model closed through Cc1, R_c and
 C2 holds the fitted pair within the factor of 1.5. With both damping devices on
 GN the network acts where equation (9) puts it, at the node of C_D2. At 22 nF
-the pair lies at 289 kHz with a Q of 1.85, against 0.27 from (9), near the
+the pair lies at 352 kHz with a Q of 1.33, against 0.29 from (9), near the
 damping corner itself (295 kHz), where the network is only partly resistive.
 That is the price of the corner above the audio band (Distortion, Redesign),
 and the 22 nF phase-margin row still holds at the three corners (Driver
@@ -352,9 +352,9 @@ not describe. No fitted pole lies in the right half-plane within the band.
 The fault tables take the Q of (9) from the sized G_m2 and G_m3 with G_mD at a
 quarter or C_D2 at a tenth. The quarter-width patch also raises G_m3 and G_m2
 (Driver schematic, Design faults), which these predictions leave out. Its damped
-pair at 200 pF has a Q of 1.43 at 7.66 MHz, 57 times the 134 kHz unity crossing
-of the loop, and the pair of the C_D2 patch at 1 pF has a Q of 0.74 at
-55.6 MHz, 410 times the crossing. Both lie far above the crossing, which is why
+pair at 200 pF has a Q of 1.40 at 9.31 MHz, about 70 times the unity crossing
+of the loop near 134 kHz, and the pair of the C_D2 patch at 1 pF has a Q of 0.75
+at 59.3 MHz, about 440 times the crossing. Both lie far above the crossing, which is why
 neither fault moves the phase margin of its row (Driver schematic, Design
 faults).
 
