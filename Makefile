@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY = $(wildcard lib/goad/*.tcl)
 
-.PHONY: all layouts netlists sizing polefit polefit-doc thdcheck distortion matching test pending clean
+.PHONY: all layouts netlists sizing polefit polefit-doc thdcheck noisecheck distortion matching test pending clean
 
 all: layouts netlists sizing
 
@@ -34,6 +34,10 @@ polefit-doc:
 thdcheck:
 	tclsh benches/thdcheck.tcl
 
+# noise deck at tt against 4kTR and against the follower's input noise times the noise gain
+noisecheck:
+	tclsh benches/noisecheck.tcl
+
 # distortion study of the committed schematic, THD against amplitude included
 distortion:
 	tclsh benches/distortion.tcl -sweep 1
@@ -48,6 +52,7 @@ test: layouts
 	$(MAKE) --no-print-directory sizing || status=1; \
 	$(MAKE) --no-print-directory polefit || status=1; \
 	$(MAKE) --no-print-directory thdcheck || status=1; \
+	$(MAKE) --no-print-directory noisecheck || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory matching || status=1; \
 	signoff run signoff/prims.toml || status=1; \
