@@ -89,8 +89,8 @@ alter rbody_xrc = body_xrc
 alter rbody_xrb5 = body_xrb
 alter rbody_xrb6 = body_xrb
 
-* Powers and not rms values, so that a device whose model gives negative noise shows up with
-* its sign. The post fails on any such device instead of summing it.
+* The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which an rms sum hides or turns
+* into nan. Powers keep each device's sign, and the post fails on any negative one.
 set sqrnoise
 noise v(out) vin dec 50 20 20k 1
 setplot noise2

@@ -290,6 +290,22 @@ proc noise::check_integral {integral total limit} {
         $integral $total [expr {100 * $error}]]
 }
 
+# a lone kit resistor, bare and with the body generator, against 4kTR over a flat band
+proc noise::check_body {bare with resistance kelvin bandwidth limit} {
+    set hand [expr {4 * 1.380649e-23 * $kelvin * $resistance * $bandwidth}]
+    if {$bare / $hand > $limit} {
+        error [format "the bare xhigh_po resistor gives %.3g of its 4kTR, more than %g, so the kit now has body noise and the bench's generators would count it twice" \
+            [expr {$bare / $hand}] $limit]
+    }
+    set error [expr {$with / $hand - 1}]
+    if {abs($error) > $limit} {
+        error [format "the resistor with its body generator gives %.4g V^2 against %.4g V^2 from 4kTR, %+.2f %%, beyond %g %%" \
+            $with $hand [expr {100 * $error}] [expr {100 * $limit}]]
+    }
+    return [format "xhigh_po body: bare %.2f %% of 4kTR, with the generator %.4g V^2 against %.4g V^2 by hand (%+.2f %%)" \
+        [expr {100 * $bare / $hand}] $with $hand [expr {100 * $error}]]
+}
+
 # R_in and R_f at the output against 4kTR over the band, each at a noise gain of one
 proc noise::check_resistors {measured_uv kelvin low high limit} {
     set boltzmann 1.380649e-23

@@ -1,6 +1,7 @@
 # make noisecheck: tclsh benches/noisecheck.tcl ?-out FOLDER? ?-cells FILE? ?-resistor-limit FRACTION? ?-total-limit FRACTION?
 # Runs the noise deck at tt, holds R_in and R_f against 4kTR and the total against the driver's
-# own input noise from a unity-gain follower, times the noise gain of 2.
+# own input noise from a unity-gain follower, times the noise gain of 2, and holds one kit
+# resistor with the deck's body generator against 4kTR.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing ngspice.tcl]
@@ -12,7 +13,7 @@ proc fail {message} {
 }
 
 if {[catch {sizing::options [dict create -out [file join $root build noisecheck] \
-        -cells [file join $root cells hpdrv.spice] -resistor-limit 0.02 -total-limit 0.05] $argv} options]} {
+        -cells [file join $root cells hpdrv.spice] -resistor-limit 0.02 -total-limit 0.05 -body-limit 0.01] $argv} options]} {
     fail $options
 }
 if {[catch {sizing::kit} kit]} {
@@ -26,11 +27,12 @@ set follower "rload out 0 16\nxdut in out out ibias vdda vssa vddh vssh hpdrv\n"
 # the deck with the models, corner and netlist put after its title line
 proc compose {form target} {
     global root kit bench follower
-    set handle [open [file join $root benches noise.sp]]
+    set deck [expr {$form eq "body" ? "bodynoise.sp" : "noise.sp"}]
+    set handle [open [file join $root benches $deck]]
     set title [gets $handle]
     set body [read $handle]
     close $handle
-    if {[string first $bench $body] < 0} {
+    if {$form ne "body" && [string first $bench $body] < 0} {
         error "benches/noise.sp has no lines {$bench}"
     }
     if {$form eq "follower"} {
@@ -49,7 +51,7 @@ proc compose {form target} {
 set out [dict get $options -out]
 set env(OMP_NUM_THREADS) 1
 set runs {}
-foreach form {bench follower} {
+foreach form {bench follower body} {
     set folder [file join $out $form]
     file delete -force $folder
     file mkdir $folder
@@ -66,6 +68,22 @@ foreach {form pipe} $runs {
     if {[catch {close $pipe} message]} {
         fail "the $form deck failed ($message), see [file join $out $form log]"
     }
+}
+
+# the lone resistor's figures
+if {[catch {
+    set handle [open [file join $out body log]]
+    set log [read $handle]
+    close $handle
+    set body [dict create]
+    foreach name {resistance_ohm bare_v2 with_v2} {
+        if {![regexp "\n$name = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "no $name in the log"
+        }
+        dict set body $name $value
+    }
+} message]} {
+    fail "the resistor deck: $message"
 }
 
 # bench figures, then the follower's input-referred density over the band
@@ -95,6 +113,8 @@ if {[catch {
         lappend output [lrange $row 0 1]
     }
     lappend lines [noise::check_integral [noise::integrate $output] [dict get $figures total] 0.005]
+    lappend lines [noise::check_body [dict get $body bare_v2] [dict get $body with_v2] \
+        [dict get $body resistance_ohm] 300.15 2000.0 [dict get $options -body-limit]]
     lappend lines [noise::check_resistors [dict get $figures vn_rin_rf_uv] 300.15 20.0 20e3 \
         [dict get $options -resistor-limit]]
     lappend lines [noise::check_total [dict get $figures vn_uv] $amplifier [dict get $figures vn_rin_rf_uv] \

@@ -290,4 +290,21 @@ test integral-limits {the integrator 0.49 % off ngspice passes and 0.51 % off fa
         [catch {noise::check_integral 1.0051 1.0 0.005}] [catch {noise::check_integral 0.9949 1.0 0.005}]
 } -result {0 0 1 1}
 
+set four_ktr [expr {4 * 1.380649e-23 * 300.15 * 21181.3 * 2000}]
+
+test body-within {the generator 0.99 % off 4kTR either way passes, with the bare body at 0.99 %} -body {
+    list [catch {noise::check_body [expr {$four_ktr * 0.0099}] [expr {$four_ktr * 1.0099}] 21181.3 300.15 2000.0 0.01}] \
+        [catch {noise::check_body 0 [expr {$four_ktr * 0.9901}] 21181.3 300.15 2000.0 0.01}]
+} -result {0 0}
+
+test body-past {the generator 1.01 % off 4kTR either way fails} -body {
+    list [catch {noise::check_body 0 [expr {$four_ktr * 1.0101}] 21181.3 300.15 2000.0 0.01}] \
+        [catch {noise::check_body 0 [expr {$four_ktr * 0.9899}] 21181.3 300.15 2000.0 0.01}]
+} -result {1 1}
+
+test body-bare {a bare body at 1.01 % of 4kTR fails, because the generators would count it twice} -body {
+    catch {noise::check_body [expr {$four_ktr * 0.0101}] $four_ktr 21181.3 300.15 2000.0 0.01} message
+    set message
+} -match glob -result {the bare xhigh_po resistor gives 0.0101 of its 4kTR*count it twice}
+
 cleanupTests
