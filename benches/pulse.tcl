@@ -38,7 +38,11 @@ proc pulse::edges {rows} {
             set begin [expr {$index - 1}]
         } elseif {!$moves && $begin >= 0} {
             set end [expr {$index - 1}]
-            lappend edges [list $begin $end [expr {[lindex $rows $end 2] - [lindex $rows $begin 2]}]]
+            set change [expr {[lindex $rows $end 2] - [lindex $rows $begin 2]}]
+            if {abs($change) <= $flat} {
+                error "v(in) moves at [microseconds [lindex $rows $begin 0]] us and comes back to where it was"
+            }
+            lappend edges [list $begin $end $change]
             set begin -1
         }
     }
@@ -209,6 +213,47 @@ proc pulse::measure {folder} {
     dict set figures overshoot_rise_pct [format %.2f $rise]
     dict set figures overshoot_fall_pct [format %.2f $fall]
     return [list $figures $notes]
+}
+
+# Cc1 as the kit's model draws it, the area capacitance over the drawn size grown on each side
+# The combined models give cap_mim_m3_1 no perimeter term. The nominal values are taken, which hold at tt.
+proc pulse::mim {netlist instance parameters} {
+    if {![regexp -line "^$instance\\s+\\S+\\s+\\S+\\s+sky130_fd_pr__cap_mim_m3_1\\s+W=(\\S+)\\s+L=(\\S+)\\s*$" $netlist -> width length]} {
+        error "the netlist has no $instance line of the form '$instance A B sky130_fd_pr__cap_mim_m3_1 W=.. L=..'"
+    }
+    foreach name {ca dw} {
+        if {![regexp -line "^\\.param\\s+sw_cap_mim_$name\\s*=\\s*\\{(\\S+?)\\+corner_factor\\*(\\S+?)\\}" $parameters -> nominal corner]} {
+            error "the kit's capacitor parameters hold no line '.param sw_cap_mim_$name = {..+corner_factor*..}'"
+        }
+        foreach value [list $width $length $nominal $corner] {
+            if {![regexp $loop::number $value]} {
+                error "'$value' in the size of $instance or in sw_cap_mim_$name is not a number"
+            }
+        }
+        if {$corner != 0} {
+            error "sw_cap_mim_$name has a corner term of $corner, so these are not the nominal parameters"
+        }
+        set $name $nominal
+    }
+    return [expr {$ca * ($width + $dw * 1e6) * ($length + $dw * 1e6)}]
+}
+
+# each edge's slew against the tail current over Cc1, as lines for the log
+proc pulse::check_slew {figures tail capacitance limit} {
+    if {$tail <= 0 || $capacitance <= 0} {
+        error "the tail current ($tail A) and Cc1 ($capacitance F) must both be positive"
+    }
+    set hand [expr {$tail / $capacitance * 1e-6}]
+    set lines [list [format "I_tail %.4g uA over Cc1 %.4g pF: %.4f V/us" [expr {$tail * 1e6}] [expr {$capacitance * 1e12}] $hand]]
+    foreach sense {rise fall} {
+        set measured [dict get $figures slew_${sense}_v_per_us]
+        set ratio [expr {$measured / $hand}]
+        if {abs($ratio - 1) > $limit} {
+            error [format "the %s slews at %s V/us, %.3f of I_tail/Cc1, more than %g %% off" $sense $measured $ratio [expr {100 * $limit}]]
+        }
+        lappend lines [format "%s: %s V/us, %.3f of I_tail/Cc1 (limit %g %%)" $sense $measured $ratio [expr {100 * $limit}]]
+    }
+    return $lines
 }
 
 # run as signoff's post script, or on a run folder; sourced elsewhere for its procedures
