@@ -158,7 +158,7 @@ proc pulse::measure {folder} {
     for {set index 1} {$index < [llength $rows]} {incr index} {
         set step [expr {[lindex $rows $index 0] - [lindex $rows $index-1 0]}]
         if {$step > $largest_step * (1 + $step_slack)} {
-            error "pulse.txt line [expr {$index + 2}]: step of [format %.4g $step] s, longer than the $largest_step s of the deck"
+            error "pulse.txt line [expr {$index + 2}]: step of [format %.4g $step] s, longer than the [format %g $largest_step] s of the deck"
         }
     }
 
@@ -178,7 +178,7 @@ proc pulse::measure {folder} {
             set kind move
         }
         set sense [dict get $result sense]
-        lappend notes [format "%s %s edge at %s us: %.4g V, %g %% at %s us, %g %% at %s us, within %g %% after %s us, last quarter within %.3g %%" \
+        lappend notes [format "%s %s edge at %s us: %.4g V, %g %% at %s us, %g %% at %s us, within %g %% after %s us, last quarter within %.2f %%" \
             $kind $sense [microseconds [dict get $result begin]] $size \
             [expr {round(100 * $low_level)}] [microseconds [dict get $result low]] \
             [expr {round(100 * $high_level)}] [microseconds [dict get $result high]] \
