@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY = $(wildcard lib/goad/*.tcl)
 
-.PHONY: all layouts netlists sizing polefit polefit-doc thdcheck noisecheck distortion matching test pending clean
+.PHONY: all layouts netlists sizing polefit polefit-doc thdcheck noisecheck pulsecheck offsetcheck distortion matching test pending clean
 
 all: layouts netlists sizing
 
@@ -38,6 +38,14 @@ thdcheck:
 noisecheck:
 	tclsh benches/noisecheck.tcl
 
+# slew of the pulse deck at tt against the tail current over Cc1
+pulsecheck:
+	tclsh benches/pulsecheck.tcl
+
+# hand sigma of the offset against the samples of the last driver sign-off run
+offsetcheck:
+	tclsh benches/offsetcheck.tcl
+
 # distortion study of the committed schematic, THD against amplitude included
 distortion:
 	tclsh benches/distortion.tcl -sweep 1
@@ -53,10 +61,12 @@ test: layouts
 	$(MAKE) --no-print-directory polefit || status=1; \
 	$(MAKE) --no-print-directory thdcheck || status=1; \
 	$(MAKE) --no-print-directory noisecheck || status=1; \
+	$(MAKE) --no-print-directory pulsecheck || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory matching || status=1; \
 	signoff run signoff/prims.toml || status=1; \
 	signoff run signoff/hpdrv.toml || status=1; \
+	$(MAKE) --no-print-directory offsetcheck || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
