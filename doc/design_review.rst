@@ -45,7 +45,7 @@ First review
      - High
      - The target is 1.35 mV at 1 sigma for the input pair, the folding sources, their degeneration resistors and the cascode mirror together. Each degeneration resistor is at least 86 um2, or the degeneration is lowered.
      - The offset row with 30 samples, and one hand calculation of sigma from the mismatch coefficients of the PDK compared with the Monte Carlo result.
-     - Open, because the offset bench and the hand calculation are not built. Pending rows hpdrv:spec:offset and goad:dr5_sigma.
+     - Measured on the schematic. The offset row gives 5.99 mV at mean + 3 sigma of its 30 samples at tt (mean 0.41 mV, sigma 1.86 mV), and 6.04 mV and 6.01 mV with the same seeds at ss_hot and ff_cold, so it misses 5 mV (DR-17). By hand, from the PDK's constants and the operating point at tt, sigma is 2.25 mV, with 0.82 mV from the pair, 0.97 mV from the folding sources, 0.25 mV from their resistors and 1.84 mV from the NMOS mirror (Driver schematic, Offset). The hand figure is 1.21 times the sigma of the 30 samples and 1.08 times that of 100 samples (2.09 mV), and ``make offsetcheck`` fails outside a factor of 1.35 either way. The target of 1.35 mV is not met. Pending row hpdrv:spec:offset/schematic.
    * - DR-6
      - When the output array abuts fingers that share a drain diffusion, removing the drain strap of one finger leaves its contacts on a diffusion that the neighbour still straps, and the extracted netlist does not change.
      - Medium
@@ -165,7 +165,7 @@ The distortion redesign moved the damping corner G_B/C_D above the audio band an
      - High
      - Not made in this change. The mirror area grows (four times gives 80.3 dB and 1.37 mV in the reviewer's deck) or the mirror gets source degeneration.
      - The noise and offset benches at three corners with the mirror's share printed.
-     - Open, from before the redesign. The benches come with the next step (pending rows hpdrv:spec:snr, hpdrv:spec:offset, goad:bench:noise, goad:bench:offset, goad:dr5_sigma).
+     - Open, confirmed by the project's benches (Driver schematic, Noise and Offset). The noise bench gives 83.37 uV rms at tt (76.63 dB), 89.55 uV at ss_hot (76.01 dB) and 78.44 uV at ff_cold (77.16 dB), with XMA and XMB at 79 % of the noise power at every corner and the input pair at 18 %. The offset bench gives 5.99 mV at mean + 3 sigma of 30 samples at tt. Pending rows hpdrv:spec:snr/schematic and hpdrv:spec:offset/schematic, until the input stage is redesigned.
    * - DR-18
      - The gate capacitance of M5 (55 fF) and M6 (16 fF) divides the gate swing that C_D carries, so G_mD at 10 MHz is 120 uS (M5 37.4, M6 82.7) against 142 uS with the first C_D and 143 uS from the sizing. The test that holds the schematic to the sizing compares the dc gm.
      - Medium
