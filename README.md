@@ -56,7 +56,7 @@ make test
 
 ## Pending list
 
-`signoff/pending` holds a row for every figure, part and fault of the specification that is not yet met or not yet built. No release is cut while it holds a row.
+`signoff/pending` holds a row for every figure, part and fault of the specification that is not yet met or not yet built. No release is cut while it holds a row. Stretch rows gate nothing in signoff, which refuses a pending row with nothing failing under it, so an unmet or unbuilt stretch row is listed under the project's own key `goad:stretch:ROW`.
 
 ## Library
 
