@@ -43,12 +43,11 @@ rbody_xrb6 nbody_xrb6 0 1k
 vbody_xrb6 nbody_xrb6 0 0
 fbody_xrb6 xdut.xrb6.x0.t1 xdut.xrb6.x0.t2 vbody_xrb6 1
 
-* R_c and both R_B carry no dc current, so their body value comes from a copy of the same
-* resistor outside the driver at a small current, over the same substrate rail
-iprobe_xrc 0 probe_xrc 1u
-xprobe_xrc probe_xrc 0 vssh sky130_fd_pr__res_xhigh_po_5p73 l=48.5
-iprobe_xrb 0 probe_xrb 10n
-xprobe_xrb probe_xrb 0 vssh sky130_fd_pr__res_xhigh_po_0p35 l=270
+* R_c and both R_B carry no dc current and have no other dc path, so the first operating point
+* reads their body values from a test current across each body, which is then taken away
+ibody_xrc xdut.xrc.x0.t1 xdut.xrc.x0.t2 1n
+ibody_xrb5 xdut.xrb5.x0.t1 xdut.xrb5.x0.t2 1n
+ibody_xrb6 xdut.xrb6.x0.t1 xdut.xrb6.x0.t2 1n
 
 * plain Newton from zero can throw NC past the point where the xhigh_po model of XRC turns
 * negative, so the operating point goes straight to gmin stepping
@@ -69,8 +68,9 @@ let body_xrfb = (v(xdut.xrfb.x0.t1) - v(xdut.xrfb.x0.t2)) / @r.xdut.xrfb.x0.rend
 let body_xrp = (v(xdut.xrp.x0.t1) - v(xdut.xrp.x0.t2)) / @r.xdut.xrp.x0.rend1[i]
 let body_xrn = (v(xdut.xrn.x0.t1) - v(xdut.xrn.x0.t2)) / @r.xdut.xrn.x0.rend1[i]
 let body_xrl = (v(xdut.xrl.x0.t1) - v(xdut.xrl.x0.t2)) / @r.xdut.xrl.x0.rend1[i]
-let body_xrc = (v(xprobe_xrc.x0.t1) - v(xprobe_xrc.x0.t2)) / @r.xprobe_xrc.x0.rend1[i]
-let body_xrb = (v(xprobe_xrb.x0.t1) - v(xprobe_xrb.x0.t2)) / @r.xprobe_xrb.x0.rend1[i]
+let body_xrc = (v(xdut.xrc.x0.t2) - v(xdut.xrc.x0.t1)) / 1n
+let body_xrb5 = (v(xdut.xrb5.x0.t2) - v(xdut.xrb5.x0.t1)) / 1n
+let body_xrb6 = (v(xdut.xrb6.x0.t2) - v(xdut.xrb6.x0.t1)) / 1n
 echo "resistor body_ohm" > bodies.txt
 echo "xrfa $&body_xrfa" >> bodies.txt
 echo "xrfb $&body_xrfb" >> bodies.txt
@@ -78,16 +78,19 @@ echo "xrp $&body_xrp" >> bodies.txt
 echo "xrn $&body_xrn" >> bodies.txt
 echo "xrl $&body_xrl" >> bodies.txt
 echo "xrc $&body_xrc" >> bodies.txt
-echo "xrb5 $&body_xrb" >> bodies.txt
-echo "xrb6 $&body_xrb" >> bodies.txt
+echo "xrb5 $&body_xrb5" >> bodies.txt
+echo "xrb6 $&body_xrb6" >> bodies.txt
 alter rbody_xrfa = body_xrfa
 alter rbody_xrfb = body_xrfb
 alter rbody_xrp = body_xrp
 alter rbody_xrn = body_xrn
 alter rbody_xrl = body_xrl
 alter rbody_xrc = body_xrc
-alter rbody_xrb5 = body_xrb
-alter rbody_xrb6 = body_xrb
+alter rbody_xrb5 = body_xrb5
+alter rbody_xrb6 = body_xrb6
+alter ibody_xrc dc = 0
+alter ibody_xrb5 dc = 0
+alter ibody_xrb6 dc = 0
 
 * The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which an rms sum hides or turns
 * into nan. Powers keep each device's sign, and the post fails on any negative one.

@@ -1,5 +1,7 @@
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] loop.tcl]
+
 namespace eval noise {
     # 1.6 Vpp sine as rms
     variable reference_rms [expr {0.8 / sqrt(2)}]
@@ -12,7 +14,7 @@ namespace eval noise {
     variable density_at 1000.0
 }
 
-# a header of names over rows of numbers, as a list of rows with the header first
+# a header of any names over rows of numbers, as a list of rows with the header first
 proc noise::read_table {path} {
     set name [file tail $path]
     if {![file readable $path]} {
@@ -34,7 +36,7 @@ proc noise::read_table {path} {
             error "$name line $number: [llength $fields] values under [llength $header] names"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+            if {![regexp $loop::number $field]} {
                 error "$name line $number: '$field' is not a number"
             }
         }
@@ -199,12 +201,8 @@ proc noise::ranking {devices names} {
 # output density at one frequency, interpolated on the log grid
 proc noise::density {path frequency} {
     variable density_columns
-    set rows [read_table $path]
-    if {[lindex $rows 0] ne $density_columns} {
-        error "[file tail $path] has the columns {[lindex $rows 0]}, not {$density_columns}"
-    }
     set previous {}
-    foreach row [lrange $rows 1 end] {
+    foreach row [loop::read_table $path $density_columns] {
         lassign $row at power
         if {$power < 0} {
             error "[file tail $path]: negative output density $power V^2/Hz at $at Hz"

@@ -92,12 +92,8 @@ if {[catch {noise::measure [file join $out bench]} figures]} {
 }
 if {[catch {
     noise::check_bodies [noise::devices [noise::totals [file join $out follower noise_total.txt]]]
-    set rows [noise::read_table [file join $out follower noise_density.txt]]
-    if {[lindex $rows 0] ne $noise::density_columns} {
-        error "noise_density.txt has the columns {[lindex $rows 0]}"
-    }
     set input {}
-    foreach row [lrange $rows 1 end] {
+    foreach row [loop::read_table [file join $out follower noise_density.txt] $noise::density_columns] {
         lappend input [list [lindex $row 0] [lindex $row 2]]
     }
     noise::integrate $input
@@ -107,9 +103,8 @@ if {[catch {
 
 set lines {}
 if {[catch {
-    set rows [noise::read_table [file join $out bench noise_density.txt]]
     set output {}
-    foreach row [lrange $rows 1 end] {
+    foreach row [loop::read_table [file join $out bench noise_density.txt] $noise::density_columns] {
         lappend output [lrange $row 0 1]
     }
     lappend lines [noise::check_integral [noise::integrate $output] [dict get $figures total] 0.005]
