@@ -52,8 +52,7 @@ make test
 | signoff | sign-off configurations, copies of the locked limits, and the pending list |
 | sizing | sizing procedures and the pole fit |
 | layout | the driver layout script |
-| views | symbol, LEF and Verilog-A model of the driver |
-| doc | datasheet, design review table and library manual |
+| doc | the design review table; the schematic, layout, distortion, sizing and library manuals; the block plots of the layout manual in doc/images |
 | tests | tcltest suites |
 | tests/cases | test inputs written for this project |
 | tests/fixtures | test files taken from elsewhere |
