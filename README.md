@@ -52,7 +52,7 @@ make test
 | signoff | sign-off configurations, copies of the locked limits, and the pending list |
 | sizing | sizing procedures and the pole fit |
 | layout | the driver layout script |
-| doc | the design review table; the schematic, layout, distortion, sizing and library manuals; the block plots of the layout manual in doc/images |
+| doc | the design review table and the schematic, layout, distortion, sizing and library manuals |
 | tests | tcltest suites |
 | tests/cases | test inputs written for this project |
 | tests/fixtures | test files taken from elsewhere |
